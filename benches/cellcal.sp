@@ -1,0 +1,122 @@
+* cellcal: calibration slots of unitcell_msb with its hold capacitor
+
+.param i0=32u vref=0.45
+.param mismatch=0 hstart=0.85 xstart=0.85 hnextstart=0.85
+
+* supplies and bias, ideal sources of the testbench
+vdd vdd 0 {vdd}
+vss vss 0 0
+vvref vref 0 {vref}
+icas vdd vcas {i0}
+xm6 vcas vcas vref vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
+ical3 vdd vg2 {i0/10}
+xm3 vg2 vg2 vref vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
+xm2 x vg2 ical vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=10
+
+* VBN from a copy of M0 whose drain a cascode on VCAS holds near node 3
+ibn vdd vbn {0.95*i0}
+xbncas vbn vcas nbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
+xbn nbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2
+
+* reference into X through a pfet mirror, so X stays under VDD as in the block
+iref vgp 0 {i0}
+xrefin vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=2
+xrefout xref vgp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=2
+vrefsense xref x 0
+
+* outputs held near mid-scale
+voutp outp 0 {vdd-0.45}
+voutn outn 0 {vdd-0.45}
+
+* cell under calibration, its hold capacitor and an M0 offset
+xdut d cal sample vbn vcas h x ical outp outn vdd vss unitcell_msb
+xch h vss holdcap
+imismatch xdut.n3 vss {mismatch*i0}
+
+* slot: the cell takes ICAL over at the start, SAMPLE up, settle, SAMPLE down, CAL down
+vd d 0 {vdd}
+vcal cal 0 pwl(0 {vdd} 500n {vdd} 501n 0)
+vsample sample 0 pwl(0 0 20n 0 21n {vdd} 470n {vdd} 471n 0)
+
+* next cell takes ICAL over on the same edge, so X never floats
+xnext 0 calnext samplenext vbn vcas hnext x ical outn outn vdd vss unitcell_msb
+xchnext hnext vss holdcap
+vcalnext calnext 0 pwl(0 0 500n 0 501n {vdd})
+vsamplenext samplenext 0 pwl(0 0 520n 0 521n {vdd})
+
+* held voltages from the last round, X where the last cell left it
+.ic v(h)={hstart} v(x)={xstart} v(hnext)={hnextstart}
+.option reltol=1e-5 abstol=1e-13 vntol=1e-7 method=gear
+
+.control
+let i0 = 32u
+let window = 0.045
+let ends = vector(3) - 1
+let hold = vector(3) + 0.85
+let error = vector(3)
+let shift = vector(3)
+
+* two rounds from a rough start find each end's held voltage
+let round = 0
+while round < 2
+  let index = 0
+  while index < 3
+    let offset = -ends[index] * window
+    let start = hold[index]
+    alterparam mismatch = $&offset
+    alterparam hstart = $&start
+    alterparam xstart = $&start
+    reset
+    tran 0.5n 600n
+    meas tran hheld find v(h) at=560n
+    let hold[index] = hheld
+    let index = index + 1
+  end
+  let round = round + 1
+end
+
+* last round, kicked from the far end of the window
+let index = 0
+while index < 3
+  let offset = -ends[index] * window
+  let start = hold[index]
+  let far = hold[2 - index]
+  let nominal = hold[1]
+  if index = 1
+    let far = hold[0]
+  end
+  alterparam mismatch = $&offset
+  alterparam hstart = $&start
+  alterparam xstart = $&far
+  alterparam hnextstart = $&nominal
+  reset
+  tran 0.5n 700n
+  meas tran hheld find v(h) at=600n
+  meas tran iref avg i(vrefsense) from=440n to=465n
+  meas tran iop avg i(voutp) from=600n to=700n
+  meas tran v3cal avg v(xdut.n3) from=440n to=465n
+  meas tran v3op avg v(xdut.n3) from=600n to=700n
+  let shift[index] = 1000 * abs(v3op - v3cal)
+  let hold[index] = hheld
+  let error[index] = 100 * (-iop / iref - 1)
+  let index = index + 1
+end
+
+let residual = vecmax(abs(error))
+let dv3 = vecmax(shift)
+let h_low = hold[0]
+let h_nom = hold[1]
+let h_high = hold[2]
+let error_low = error[0]
+let error_nom = error[1]
+let error_high = error[2]
+echo "h_low = $&h_low"
+echo "h_nom = $&h_nom"
+echo "h_high = $&h_high"
+echo "error_low_pct = $&error_low"
+echo "error_nom_pct = $&error_nom"
+echo "error_high_pct = $&error_high"
+echo "residual_pct = $&residual"
+echo "dv3_mv = $&dv3"
+.endc
+.end

@@ -1,0 +1,36 @@
+# dac8 build recipe
+
+# write one cell and its subcells as GDS
+proc write_gds {cell} {
+    file mkdir build/gds
+    set path build/gds/$cell.gds
+    file delete -force $path
+    load $cell -silent
+    gds write $path
+    if {![file isfile $path] || [file size $path] == 0} {
+        error "Magic did not write $path"
+    }
+    puts "dac8: wrote $path"
+}
+
+# Magic exits 0 after an uncaught error in a script, so every step runs under catch.
+if {[catch {
+    lappend auto_path [file join [pwd] tcl]
+    package require suwik
+    source design/params.tcl
+
+    # build the hold capacitor
+    puts "dac8: holdcap $::params::ch_w x $::params::ch_l um"
+    suwik::holdcap holdcap -w $::params::ch_w -l $::params::ch_l
+    write_gds holdcap
+
+    # load the MSB unit cell
+    puts "dac8: leaf unitcell_msb"
+    suwik::leaf load unitcell_msb
+    write_gds unitcell_msb
+} message]} {
+    puts stderr "dac8: error: $message"
+    exit 1
+}
+puts "dac8: done"
+exit 0

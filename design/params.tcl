@@ -1,0 +1,38 @@
+# dac8 sizes
+
+namespace eval ::params {
+    # currents and references
+    variable i0 32e-6
+    variable vref 0.45
+
+    # unit source M0, 0.95 I0, two fingers
+    variable m0_w 4.0
+    variable m0_nf 2
+    variable m0_l 2.0
+
+    # calibration transistor M1
+    variable m1_w 0.42
+    variable m1_l 4.0
+
+    # data and calibration switches S1 to S3
+    variable sw_w 2.0
+    variable sw_l 0.15
+
+    # cascodes M4 and M5, equal to M6 in the bias
+    variable cas_w 4.0
+    variable cas_l 0.5
+
+    # hold switch S4, a transmission gate
+    variable s4n_w 0.42
+    variable s4p_w 1.0
+    variable s4_l 0.15
+
+    # cell drivers
+    variable drv_nw 0.42
+    variable drv_pw 0.84
+    variable drv_l 0.15
+
+    # hold capacitor Ch, cap_mim_m3_1
+    variable ch_w 16.0
+    variable ch_l 16.0
+}

@@ -1,0 +1,4 @@
+* extra_port: suwik test leaf
+
+.subckt extra_port A B
+.ends extra_port

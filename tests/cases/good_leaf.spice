@@ -1,0 +1,4 @@
+* good_leaf: suwik test leaf
+
+.subckt good_leaf A B
+.ends good_leaf

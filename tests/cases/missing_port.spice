@@ -1,0 +1,4 @@
+* missing_port: suwik test leaf
+
+.subckt missing_port A B
+.ends missing_port

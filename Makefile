@@ -3,7 +3,7 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: all tools test tcltest pytest hand signoff clean
+.PHONY: all tools test tcltest handtest hand signoff clean
 
 GDS := build/gds/holdcap.gds build/gds/unitcell_msb.gds
 
@@ -20,6 +20,24 @@ $(GDS) &: design/dac8.tcl design/params.tcl $(wildcard tcl/suwik/*.tcl) $(wildca
 	@rm -f $(GDS)
 	$(MAGIC) design/dac8.tcl </dev/null
 	@for file in $(GDS); do test -s $$file || { echo "missing $$file"; exit 1; }; done
+
+# tests, then the whole sign-off on what was just built
+test: all tcltest handtest signoff
+
+tcltest:
+	tests/run_tcltest.sh
+
+handtest:
+	tclsh tests/hand.test
+
+hand:
+	tclsh hand/hand.tcl
+
+signoff: all
+	@status=0; signoff run signoff/dac8.toml || status=$$?; \
+	echo "signoff: open items in signoff/pending"; \
+	grep -v '^#' signoff/pending | grep -v '^$$'; \
+	exit $$status
 
 clean:
 	rm -rf build spec

@@ -8,15 +8,18 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vvref vref 0 {vref}
 icas vdd vcas {i0}
-xm6 vcas vcas vref vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
+xm6a vcas vcas vref vss sky130_fd_pr__nfet_01v8 w=4 l=1.5
+xm6b vcas vcas vref vss sky130_fd_pr__nfet_01v8 w=4 l=1.5
 ical3 vdd vg2 {i0/10}
-xm3 vg2 vg2 vref vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
-xm2 x vg2 ical vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=10
+xm3 vg2 vg2 vref vss sky130_fd_pr__nfet_01v8 w=8 l=1
+xm2 x vg2 ical vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=10
 
 * VBN from a copy of M0 whose drain a cascode on VCAS holds near node 3
 ibn vdd vbn {0.95*i0}
-xbncas vbn vcas nbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
-xbn nbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2
+xbncasa vbn vcas nbn vss sky130_fd_pr__nfet_01v8 w=4 l=1.5
+xbncasb vbn vcas nbn vss sky130_fd_pr__nfet_01v8 w=4 l=1.5
+xbna nbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2
+xbnb nbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2
 
 * reference into X through a pfet mirror, so X stays under VDD as in the block
 iref vgp 0 {i0}
@@ -33,16 +36,17 @@ xdut d cal sample vbn vcas h x ical outp outn vdd vss unitcell_msb
 xch h vss holdcap
 imismatch xdut.n3 vss {mismatch*i0}
 
-* slot: the cell takes ICAL over at the start, SAMPLE up, settle, SAMPLE down, CAL down
+* slot: the cell takes ICAL over at the start, SAMPLE up 5 ns later, settle,
+* SAMPLE down 5 ns before CAL, which falls on the edge where the next cell's rises
 vd d 0 {vdd}
-vcal cal 0 pwl(0 {vdd} 500n {vdd} 501n 0)
-vsample sample 0 pwl(0 0 20n 0 21n {vdd} 470n {vdd} 471n 0)
+vcal cal 0 pwl(0 {vdd} 1000n {vdd} 1000.1n 0)
+vsample sample 0 pwl(0 0 5n 0 5.1n {vdd} 995n {vdd} 995.1n 0)
 
 * next cell takes ICAL over on the same edge, so X never floats
 xnext 0 calnext samplenext vbn vcas hnext x ical outn outn vdd vss unitcell_msb
 xchnext hnext vss holdcap
-vcalnext calnext 0 pwl(0 0 500n 0 501n {vdd})
-vsamplenext samplenext 0 pwl(0 0 520n 0 521n {vdd})
+vcalnext calnext 0 pwl(0 0 1000n 0 1000.1n {vdd})
+vsamplenext samplenext 0 pwl(0 0 1005n 0 1005.1n {vdd})
 
 * held voltages from the last round, X where the last cell left it
 .ic v(h)={hstart} v(x)={xstart} v(hnext)={hnextstart}
@@ -67,8 +71,8 @@ while round < 2
     alterparam hstart = $&start
     alterparam xstart = $&start
     reset
-    tran 0.5n 600n
-    meas tran hheld find v(h) at=560n
+    tran 0.5n 1100n
+    meas tran hheld find v(h) at=1060n
     let hold[index] = hheld
     let index = index + 1
   end
@@ -90,12 +94,12 @@ while index < 3
   alterparam xstart = $&far
   alterparam hnextstart = $&nominal
   reset
-  tran 0.5n 700n
-  meas tran hheld find v(h) at=600n
-  meas tran iref avg i(vrefsense) from=440n to=465n
-  meas tran iop avg i(voutp) from=600n to=700n
-  meas tran v3cal avg v(xdut.n3) from=440n to=465n
-  meas tran v3op avg v(xdut.n3) from=600n to=700n
+  tran 0.5n 1200n
+  meas tran hheld find v(h) at=1100n
+  meas tran iref avg i(vrefsense) from=950n to=990n
+  meas tran iop avg i(voutp) from=1100n to=1200n
+  meas tran v3cal avg v(xdut.n3) from=950n to=990n
+  meas tran v3op avg v(xdut.n3) from=1100n to=1200n
   let shift[index] = 1000 * abs(v3op - v3cal)
   let hold[index] = hheld
   let error[index] = 100 * (-iop / iref - 1)

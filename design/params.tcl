@@ -12,7 +12,7 @@ namespace eval ::params {
 
     # calibration transistor M1
     variable m1_w 0.42
-    variable m1_l 4.0
+    variable m1_l 2.0
 
     # data and calibration switches S1 to S3
     variable sw_w 2.0
@@ -20,7 +20,8 @@ namespace eval ::params {
 
     # cascodes M4 and M5, equal to M6 in the bias
     variable cas_w 4.0
-    variable cas_l 0.5
+    variable cas_nf 2
+    variable cas_l 1.5
 
     # hold switch S4, a transmission gate
     variable s4n_w 0.42
@@ -33,6 +34,21 @@ namespace eval ::params {
     variable drv_l 0.15
 
     # hold capacitor Ch, cap_mim_m3_1
-    variable ch_w 16.0
-    variable ch_l 16.0
+    variable ch_w 15.0
+    variable ch_l 15.0
+
+    # common-gate M2 on X and its bias M3 at I0/10, both in equal units,
+    # m2_m units for M2 and m3_m for M3, ten times as many in M2.
+    # Netlist every unit as its own device, or the kit's mismatch sees one unit.
+    variable m2_w 4.0
+    variable m2_l 2.0
+    variable m2_m 10
+    variable m3_w 4.0
+    variable m3_l 2.0
+    variable m3_m 1
+
+    # M6 in the bias, equal to the cascodes
+    variable m6_w 4.0
+    variable m6_nf 2
+    variable m6_l 1.5
 }

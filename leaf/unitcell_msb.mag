@@ -3,817 +3,873 @@ tech sky130A
 magscale 1 2
 timestamp 1
 << nwell >>
-rect 80 1400 2500 1806
+rect 568 1400 2988 1806
 << nmos >>
-rect 326 1246 356 1330
-rect 506 1246 536 1330
-rect 686 1246 716 1330
-rect 966 1246 996 1330
-rect 1146 1246 1176 1330
-rect 1426 1246 1456 1330
-rect 1606 1246 1636 1330
-rect 1786 1246 1816 1330
-rect 2141 1246 2171 1330
-rect 178 150 278 950
-rect 474 150 574 950
-rect 770 150 800 550
-rect 996 150 1026 550
-rect 1222 150 1252 550
-rect 1448 150 1848 950
-rect 1906 150 2306 950
-rect 2444 208 2528 1008
+rect 814 1246 844 1330
+rect 994 1246 1024 1330
+rect 1174 1246 1204 1330
+rect 1454 1246 1484 1330
+rect 1634 1246 1664 1330
+rect 1914 1246 1944 1330
+rect 2094 1246 2124 1330
+rect 2274 1246 2304 1330
+rect 2629 1246 2659 1330
+rect 178 150 208 550
+rect 404 150 704 950
+rect 762 150 1062 950
+rect 1258 150 1288 550
+rect 1484 150 1514 550
+rect 1710 150 2010 950
+rect 2068 150 2368 950
+rect 2564 150 2964 950
+rect 3022 150 3422 950
+rect 3560 608 3644 1008
 << pmos >>
-rect 326 1449 356 1617
-rect 506 1449 536 1617
-rect 686 1449 716 1617
-rect 966 1449 996 1617
-rect 1146 1449 1176 1617
-rect 1426 1449 1456 1617
-rect 1606 1449 1636 1617
-rect 1786 1449 1816 1617
-rect 2321 1449 2351 1649
+rect 814 1449 844 1617
+rect 994 1449 1024 1617
+rect 1174 1449 1204 1617
+rect 1454 1449 1484 1617
+rect 1634 1449 1664 1617
+rect 1914 1449 1944 1617
+rect 2094 1449 2124 1617
+rect 2274 1449 2304 1617
+rect 2809 1449 2839 1649
 << ndiff >>
-rect 176 1318 326 1330
-rect 176 1258 234 1318
-rect 268 1258 326 1318
-rect 176 1246 326 1258
-rect 356 1318 506 1330
-rect 356 1258 414 1318
-rect 448 1258 506 1318
-rect 356 1246 506 1258
-rect 536 1318 686 1330
-rect 536 1258 594 1318
-rect 628 1258 686 1318
-rect 536 1246 686 1258
-rect 716 1318 966 1330
-rect 716 1258 824 1318
-rect 858 1258 966 1318
-rect 716 1246 966 1258
-rect 996 1318 1146 1330
-rect 996 1258 1054 1318
-rect 1088 1258 1146 1318
-rect 996 1246 1146 1258
-rect 1176 1318 1274 1330
-rect 1176 1258 1228 1318
-rect 1262 1258 1274 1318
-rect 1176 1246 1274 1258
-rect 1328 1318 1426 1330
-rect 1328 1258 1340 1318
-rect 1374 1258 1426 1318
-rect 1328 1246 1426 1258
-rect 1456 1246 1606 1330
-rect 1636 1318 1786 1330
-rect 1636 1258 1694 1318
-rect 1728 1258 1786 1318
-rect 1636 1246 1786 1258
-rect 1816 1318 1966 1330
-rect 1816 1258 1874 1318
-rect 1908 1258 1966 1318
-rect 1816 1246 1966 1258
-rect 2037 1318 2141 1330
-rect 2037 1258 2049 1318
-rect 2083 1258 2141 1318
-rect 2037 1246 2141 1258
-rect 2171 1318 2275 1330
-rect 2171 1258 2229 1318
-rect 2263 1258 2275 1318
-rect 2171 1246 2275 1258
-rect 2444 1054 2528 1066
-rect 2444 1020 2469 1054
-rect 2503 1020 2528 1054
-rect 2444 1008 2528 1020
-rect 120 938 178 950
-rect 120 162 132 938
-rect 166 162 178 938
+rect 664 1318 814 1330
+rect 664 1258 722 1318
+rect 756 1258 814 1318
+rect 664 1246 814 1258
+rect 844 1318 994 1330
+rect 844 1258 902 1318
+rect 936 1258 994 1318
+rect 844 1246 994 1258
+rect 1024 1318 1174 1330
+rect 1024 1258 1082 1318
+rect 1116 1258 1174 1318
+rect 1024 1246 1174 1258
+rect 1204 1318 1454 1330
+rect 1204 1258 1312 1318
+rect 1346 1258 1454 1318
+rect 1204 1246 1454 1258
+rect 1484 1318 1634 1330
+rect 1484 1258 1542 1318
+rect 1576 1258 1634 1318
+rect 1484 1246 1634 1258
+rect 1664 1318 1762 1330
+rect 1664 1258 1716 1318
+rect 1750 1258 1762 1318
+rect 1664 1246 1762 1258
+rect 1816 1318 1914 1330
+rect 1816 1258 1828 1318
+rect 1862 1258 1914 1318
+rect 1816 1246 1914 1258
+rect 1944 1246 2094 1330
+rect 2124 1318 2274 1330
+rect 2124 1258 2182 1318
+rect 2216 1258 2274 1318
+rect 2124 1246 2274 1258
+rect 2304 1318 2454 1330
+rect 2304 1258 2362 1318
+rect 2396 1258 2454 1318
+rect 2304 1246 2454 1258
+rect 2525 1318 2629 1330
+rect 2525 1258 2537 1318
+rect 2571 1258 2629 1318
+rect 2525 1246 2629 1258
+rect 2659 1318 2763 1330
+rect 2659 1258 2717 1318
+rect 2751 1258 2763 1318
+rect 2659 1246 2763 1258
+rect 3560 1054 3644 1066
+rect 3560 1020 3585 1054
+rect 3619 1020 3644 1054
+rect 3560 1008 3644 1020
+rect 346 938 404 950
+rect 120 538 178 550
+rect 120 162 132 538
+rect 166 162 178 538
 rect 120 150 178 162
-rect 278 938 336 950
-rect 278 162 290 938
-rect 324 162 336 938
-rect 278 150 336 162
-rect 416 938 474 950
-rect 416 162 428 938
-rect 462 162 474 938
-rect 416 150 474 162
-rect 574 938 632 950
-rect 574 162 586 938
-rect 620 162 632 938
-rect 1390 938 1448 950
-rect 574 150 632 162
-rect 712 538 770 550
-rect 712 162 724 538
-rect 758 162 770 538
-rect 712 150 770 162
-rect 800 538 858 550
-rect 800 162 812 538
-rect 846 162 858 538
-rect 800 150 858 162
-rect 938 538 996 550
-rect 938 162 950 538
-rect 984 162 996 538
-rect 938 150 996 162
-rect 1026 538 1084 550
-rect 1026 162 1038 538
-rect 1072 162 1084 538
-rect 1026 150 1084 162
-rect 1164 538 1222 550
-rect 1164 162 1176 538
-rect 1210 162 1222 538
-rect 1164 150 1222 162
-rect 1252 538 1310 550
-rect 1252 162 1264 538
-rect 1298 162 1310 538
-rect 1252 150 1310 162
-rect 1390 162 1402 938
-rect 1436 162 1448 938
-rect 1390 150 1448 162
-rect 1848 938 1906 950
-rect 1848 162 1860 938
-rect 1894 162 1906 938
-rect 1848 150 1906 162
-rect 2306 938 2364 950
-rect 2306 162 2318 938
-rect 2352 162 2364 938
-rect 2306 150 2364 162
-rect 2444 196 2528 208
-rect 2444 162 2469 196
-rect 2503 162 2528 196
-rect 2444 150 2528 162
+rect 208 538 266 550
+rect 208 162 220 538
+rect 254 162 266 538
+rect 208 150 266 162
+rect 346 162 358 938
+rect 392 162 404 938
+rect 346 150 404 162
+rect 704 938 762 950
+rect 704 162 716 938
+rect 750 162 762 938
+rect 704 150 762 162
+rect 1062 938 1120 950
+rect 1062 162 1074 938
+rect 1108 162 1120 938
+rect 1652 938 1710 950
+rect 1062 150 1120 162
+rect 1200 538 1258 550
+rect 1200 162 1212 538
+rect 1246 162 1258 538
+rect 1200 150 1258 162
+rect 1288 538 1346 550
+rect 1288 162 1300 538
+rect 1334 162 1346 538
+rect 1288 150 1346 162
+rect 1426 538 1484 550
+rect 1426 162 1438 538
+rect 1472 162 1484 538
+rect 1426 150 1484 162
+rect 1514 538 1572 550
+rect 1514 162 1526 538
+rect 1560 162 1572 538
+rect 1514 150 1572 162
+rect 1652 162 1664 938
+rect 1698 162 1710 938
+rect 1652 150 1710 162
+rect 2010 938 2068 950
+rect 2010 162 2022 938
+rect 2056 162 2068 938
+rect 2010 150 2068 162
+rect 2368 938 2426 950
+rect 2368 162 2380 938
+rect 2414 162 2426 938
+rect 2368 150 2426 162
+rect 2506 938 2564 950
+rect 2506 162 2518 938
+rect 2552 162 2564 938
+rect 2506 150 2564 162
+rect 2964 938 3022 950
+rect 2964 162 2976 938
+rect 3010 162 3022 938
+rect 2964 150 3022 162
+rect 3422 938 3480 950
+rect 3422 162 3434 938
+rect 3468 162 3480 938
+rect 3560 596 3644 608
+rect 3560 562 3585 596
+rect 3619 562 3644 596
+rect 3560 550 3644 562
+rect 3422 150 3480 162
 << pdiff >>
-rect 2217 1637 2321 1649
-rect 176 1605 326 1617
-rect 176 1461 234 1605
-rect 268 1461 326 1605
-rect 176 1449 326 1461
-rect 356 1605 506 1617
-rect 356 1461 414 1605
-rect 448 1461 506 1605
-rect 356 1449 506 1461
-rect 536 1449 686 1617
-rect 716 1605 814 1617
-rect 716 1461 768 1605
-rect 802 1461 814 1605
-rect 716 1449 814 1461
-rect 868 1605 966 1617
-rect 868 1461 880 1605
-rect 914 1461 966 1605
-rect 868 1449 966 1461
-rect 996 1449 1146 1617
-rect 1176 1605 1426 1617
-rect 1176 1461 1284 1605
-rect 1318 1461 1426 1605
-rect 1176 1449 1426 1461
-rect 1456 1605 1606 1617
-rect 1456 1461 1514 1605
-rect 1548 1461 1606 1605
-rect 1456 1449 1606 1461
-rect 1636 1605 1786 1617
-rect 1636 1461 1694 1605
-rect 1728 1461 1786 1605
-rect 1636 1449 1786 1461
-rect 1816 1605 1966 1617
-rect 1816 1461 1874 1605
-rect 1908 1461 1966 1605
-rect 1816 1449 1966 1461
-rect 2217 1461 2229 1637
-rect 2263 1461 2321 1637
-rect 2217 1449 2321 1461
-rect 2351 1637 2455 1649
-rect 2351 1461 2409 1637
-rect 2443 1461 2455 1637
-rect 2351 1449 2455 1461
+rect 2705 1637 2809 1649
+rect 664 1605 814 1617
+rect 664 1461 722 1605
+rect 756 1461 814 1605
+rect 664 1449 814 1461
+rect 844 1605 994 1617
+rect 844 1461 902 1605
+rect 936 1461 994 1605
+rect 844 1449 994 1461
+rect 1024 1449 1174 1617
+rect 1204 1605 1302 1617
+rect 1204 1461 1256 1605
+rect 1290 1461 1302 1605
+rect 1204 1449 1302 1461
+rect 1356 1605 1454 1617
+rect 1356 1461 1368 1605
+rect 1402 1461 1454 1605
+rect 1356 1449 1454 1461
+rect 1484 1449 1634 1617
+rect 1664 1605 1914 1617
+rect 1664 1461 1772 1605
+rect 1806 1461 1914 1605
+rect 1664 1449 1914 1461
+rect 1944 1605 2094 1617
+rect 1944 1461 2002 1605
+rect 2036 1461 2094 1605
+rect 1944 1449 2094 1461
+rect 2124 1605 2274 1617
+rect 2124 1461 2182 1605
+rect 2216 1461 2274 1605
+rect 2124 1449 2274 1461
+rect 2304 1605 2454 1617
+rect 2304 1461 2362 1605
+rect 2396 1461 2454 1605
+rect 2304 1449 2454 1461
+rect 2705 1461 2717 1637
+rect 2751 1461 2809 1637
+rect 2705 1449 2809 1461
+rect 2839 1637 2943 1649
+rect 2839 1461 2897 1637
+rect 2931 1461 2943 1637
+rect 2839 1449 2943 1461
 << ndiffc >>
-rect 234 1258 268 1318
-rect 414 1258 448 1318
-rect 594 1258 628 1318
-rect 824 1258 858 1318
-rect 1054 1258 1088 1318
-rect 1228 1258 1262 1318
-rect 1340 1258 1374 1318
-rect 1694 1258 1728 1318
-rect 1874 1258 1908 1318
-rect 2049 1258 2083 1318
-rect 2229 1258 2263 1318
-rect 2469 1020 2503 1054
-rect 132 162 166 938
-rect 290 162 324 938
-rect 428 162 462 938
-rect 586 162 620 938
-rect 724 162 758 538
-rect 812 162 846 538
-rect 950 162 984 538
-rect 1038 162 1072 538
-rect 1176 162 1210 538
-rect 1264 162 1298 538
-rect 1402 162 1436 938
-rect 1860 162 1894 938
-rect 2318 162 2352 938
-rect 2469 162 2503 196
+rect 722 1258 756 1318
+rect 902 1258 936 1318
+rect 1082 1258 1116 1318
+rect 1312 1258 1346 1318
+rect 1542 1258 1576 1318
+rect 1716 1258 1750 1318
+rect 1828 1258 1862 1318
+rect 2182 1258 2216 1318
+rect 2362 1258 2396 1318
+rect 2537 1258 2571 1318
+rect 2717 1258 2751 1318
+rect 3585 1020 3619 1054
+rect 132 162 166 538
+rect 220 162 254 538
+rect 358 162 392 938
+rect 716 162 750 938
+rect 1074 162 1108 938
+rect 1212 162 1246 538
+rect 1300 162 1334 538
+rect 1438 162 1472 538
+rect 1526 162 1560 538
+rect 1664 162 1698 938
+rect 2022 162 2056 938
+rect 2380 162 2414 938
+rect 2518 162 2552 938
+rect 2976 162 3010 938
+rect 3434 162 3468 938
+rect 3585 562 3619 596
 << pdiffc >>
-rect 234 1461 268 1605
-rect 414 1461 448 1605
-rect 768 1461 802 1605
-rect 880 1461 914 1605
-rect 1284 1461 1318 1605
-rect 1514 1461 1548 1605
-rect 1694 1461 1728 1605
-rect 1874 1461 1908 1605
-rect 2229 1461 2263 1637
-rect 2409 1461 2443 1637
+rect 722 1461 756 1605
+rect 902 1461 936 1605
+rect 1256 1461 1290 1605
+rect 1368 1461 1402 1605
+rect 1772 1461 1806 1605
+rect 2002 1461 2036 1605
+rect 2182 1461 2216 1605
+rect 2362 1461 2396 1605
+rect 2717 1461 2751 1637
+rect 2897 1461 2931 1637
 << psubdiff >>
-rect 30 1175 2650 1190
+rect 30 1175 3766 1190
 rect 30 1141 60 1175
-rect 2620 1141 2650 1175
-rect 30 1126 2650 1141
-rect 30 69 2650 84
+rect 3736 1141 3766 1175
+rect 30 1126 3766 1141
+rect 30 69 3766 84
 rect 30 35 60 69
-rect 2620 35 2650 69
-rect 30 26 2650 35
+rect 3736 35 3766 69
+rect 30 26 3766 35
 << nsubdiff >>
-rect 116 1757 2464 1770
-rect 116 1723 146 1757
-rect 2434 1723 2464 1757
-rect 116 1710 2464 1723
+rect 604 1757 2952 1770
+rect 604 1723 634 1757
+rect 2922 1723 2952 1757
+rect 604 1710 2952 1723
 << psubdiffcont >>
-rect 60 1141 2620 1175
-rect 60 35 2620 69
+rect 60 1141 3736 1175
+rect 60 35 3736 69
 << nsubdiffcont >>
-rect 146 1723 2434 1757
+rect 634 1723 2922 1757
 << poly >>
-rect 2321 1649 2351 1675
-rect 326 1617 356 1643
-rect 506 1617 536 1643
-rect 686 1617 716 1643
-rect 966 1617 996 1643
-rect 1146 1617 1176 1643
-rect 1426 1617 1456 1643
-rect 1606 1617 1636 1643
-rect 1786 1617 1816 1643
-rect 326 1418 356 1449
-rect 506 1418 536 1449
-rect 686 1418 716 1449
-rect 966 1418 996 1449
-rect 1146 1418 1176 1449
-rect 1426 1418 1456 1449
-rect 1606 1418 1636 1449
-rect 1786 1418 1816 1449
-rect 2321 1418 2351 1449
-rect 314 1402 368 1418
-rect 314 1368 324 1402
-rect 358 1368 368 1402
-rect 314 1352 368 1368
-rect 494 1402 548 1418
-rect 494 1368 504 1402
-rect 538 1368 548 1402
-rect 494 1352 548 1368
-rect 674 1402 728 1418
-rect 674 1368 684 1402
-rect 718 1368 728 1402
-rect 674 1352 728 1368
-rect 954 1402 1008 1418
-rect 954 1368 964 1402
-rect 998 1368 1008 1402
-rect 954 1352 1008 1368
-rect 1134 1402 1188 1418
-rect 1134 1368 1144 1402
-rect 1178 1368 1188 1402
-rect 1134 1352 1188 1368
-rect 1414 1402 1468 1418
-rect 1414 1368 1424 1402
-rect 1458 1368 1468 1402
-rect 1414 1352 1468 1368
-rect 1594 1402 1648 1418
-rect 1594 1368 1604 1402
-rect 1638 1368 1648 1402
-rect 1594 1352 1648 1368
-rect 1774 1402 1828 1418
-rect 1774 1368 1784 1402
-rect 1818 1368 1828 1402
-rect 1774 1352 1828 1368
-rect 2129 1402 2183 1418
-rect 2129 1368 2139 1402
-rect 2173 1368 2183 1402
-rect 2129 1352 2183 1368
-rect 2309 1402 2363 1418
-rect 2309 1368 2319 1402
-rect 2353 1368 2363 1402
-rect 2309 1352 2363 1368
-rect 326 1330 356 1352
-rect 506 1330 536 1352
-rect 686 1330 716 1352
-rect 966 1330 996 1352
-rect 1146 1330 1176 1352
-rect 1426 1330 1456 1352
-rect 1606 1330 1636 1352
-rect 1786 1330 1816 1352
-rect 2141 1330 2171 1352
-rect 326 1220 356 1246
-rect 506 1220 536 1246
-rect 686 1220 716 1246
-rect 966 1220 996 1246
-rect 1146 1220 1176 1246
-rect 1426 1220 1456 1246
-rect 1606 1220 1636 1246
-rect 1786 1220 1816 1246
-rect 2141 1220 2171 1246
-rect 178 1022 278 1038
-rect 178 988 211 1022
-rect 245 988 278 1022
-rect 178 950 278 988
-rect 474 1022 574 1038
-rect 474 988 507 1022
-rect 541 988 574 1022
-rect 474 950 574 988
-rect 1448 1022 2306 1038
-rect 1448 988 1631 1022
-rect 1665 988 2306 1022
-rect 1448 972 2306 988
-rect 1448 950 1848 972
-rect 1906 950 2306 972
-rect 758 622 812 638
-rect 758 588 768 622
-rect 802 588 812 622
-rect 758 572 812 588
-rect 984 622 1038 638
-rect 984 588 994 622
-rect 1028 588 1038 622
-rect 984 572 1038 588
-rect 1210 622 1264 638
-rect 1210 588 1220 622
-rect 1254 588 1264 622
-rect 1210 572 1264 588
-rect 770 550 800 572
-rect 996 550 1026 572
-rect 1222 550 1252 572
-rect 2418 208 2444 1008
-rect 2528 624 2616 1008
-rect 2528 590 2566 624
-rect 2600 590 2616 624
-rect 2528 208 2616 590
-rect 178 124 278 150
-rect 474 124 574 150
-rect 770 124 800 150
-rect 996 124 1026 150
-rect 1222 124 1252 150
-rect 1448 124 1848 150
-rect 1906 124 2306 150
+rect 2809 1649 2839 1675
+rect 814 1617 844 1643
+rect 994 1617 1024 1643
+rect 1174 1617 1204 1643
+rect 1454 1617 1484 1643
+rect 1634 1617 1664 1643
+rect 1914 1617 1944 1643
+rect 2094 1617 2124 1643
+rect 2274 1617 2304 1643
+rect 814 1418 844 1449
+rect 994 1418 1024 1449
+rect 1174 1418 1204 1449
+rect 1454 1418 1484 1449
+rect 1634 1418 1664 1449
+rect 1914 1418 1944 1449
+rect 2094 1418 2124 1449
+rect 2274 1418 2304 1449
+rect 2809 1418 2839 1449
+rect 802 1402 856 1418
+rect 802 1368 812 1402
+rect 846 1368 856 1402
+rect 802 1352 856 1368
+rect 982 1402 1036 1418
+rect 982 1368 992 1402
+rect 1026 1368 1036 1402
+rect 982 1352 1036 1368
+rect 1162 1402 1216 1418
+rect 1162 1368 1172 1402
+rect 1206 1368 1216 1402
+rect 1162 1352 1216 1368
+rect 1442 1402 1496 1418
+rect 1442 1368 1452 1402
+rect 1486 1368 1496 1402
+rect 1442 1352 1496 1368
+rect 1622 1402 1676 1418
+rect 1622 1368 1632 1402
+rect 1666 1368 1676 1402
+rect 1622 1352 1676 1368
+rect 1902 1402 1956 1418
+rect 1902 1368 1912 1402
+rect 1946 1368 1956 1402
+rect 1902 1352 1956 1368
+rect 2082 1402 2136 1418
+rect 2082 1368 2092 1402
+rect 2126 1368 2136 1402
+rect 2082 1352 2136 1368
+rect 2262 1402 2316 1418
+rect 2262 1368 2272 1402
+rect 2306 1368 2316 1402
+rect 2262 1352 2316 1368
+rect 2617 1402 2671 1418
+rect 2617 1368 2627 1402
+rect 2661 1368 2671 1402
+rect 2617 1352 2671 1368
+rect 2797 1402 2851 1418
+rect 2797 1368 2807 1402
+rect 2841 1368 2851 1402
+rect 2797 1352 2851 1368
+rect 814 1330 844 1352
+rect 994 1330 1024 1352
+rect 1174 1330 1204 1352
+rect 1454 1330 1484 1352
+rect 1634 1330 1664 1352
+rect 1914 1330 1944 1352
+rect 2094 1330 2124 1352
+rect 2274 1330 2304 1352
+rect 2629 1330 2659 1352
+rect 814 1220 844 1246
+rect 994 1220 1024 1246
+rect 1174 1220 1204 1246
+rect 1454 1220 1484 1246
+rect 1634 1220 1664 1246
+rect 1914 1220 1944 1246
+rect 2094 1220 2124 1246
+rect 2274 1220 2304 1246
+rect 2629 1220 2659 1246
+rect 404 1022 1062 1038
+rect 404 988 716 1022
+rect 750 988 1062 1022
+rect 404 972 1062 988
+rect 404 950 704 972
+rect 762 950 1062 972
+rect 1710 1022 2368 1038
+rect 1710 988 2022 1022
+rect 2056 988 2368 1022
+rect 1710 972 2368 988
+rect 1710 950 2010 972
+rect 2068 950 2368 972
+rect 2564 1022 3422 1038
+rect 2564 988 2747 1022
+rect 2781 988 3422 1022
+rect 2564 972 3422 988
+rect 2564 950 2964 972
+rect 3022 950 3422 972
+rect 166 622 220 638
+rect 166 588 176 622
+rect 210 588 220 622
+rect 166 572 220 588
+rect 178 550 208 572
+rect 1246 622 1300 638
+rect 1246 588 1256 622
+rect 1290 588 1300 622
+rect 1246 572 1300 588
+rect 1472 622 1526 638
+rect 1472 588 1482 622
+rect 1516 588 1526 622
+rect 1472 572 1526 588
+rect 1258 550 1288 572
+rect 1484 550 1514 572
+rect 3534 608 3560 1008
+rect 3644 825 3732 1008
+rect 3644 791 3682 825
+rect 3716 791 3732 825
+rect 3644 608 3732 791
+rect 178 124 208 150
+rect 404 124 704 150
+rect 762 124 1062 150
+rect 1258 124 1288 150
+rect 1484 124 1514 150
+rect 1710 124 2010 150
+rect 2068 124 2368 150
+rect 2564 124 2964 150
+rect 3022 124 3422 150
 << polycont >>
-rect 324 1368 358 1402
-rect 504 1368 538 1402
-rect 684 1368 718 1402
-rect 964 1368 998 1402
-rect 1144 1368 1178 1402
-rect 1424 1368 1458 1402
-rect 1604 1368 1638 1402
-rect 1784 1368 1818 1402
-rect 2139 1368 2173 1402
-rect 2319 1368 2353 1402
-rect 211 988 245 1022
-rect 507 988 541 1022
-rect 1631 988 1665 1022
-rect 768 588 802 622
-rect 994 588 1028 622
-rect 1220 588 1254 622
-rect 2566 590 2600 624
+rect 812 1368 846 1402
+rect 992 1368 1026 1402
+rect 1172 1368 1206 1402
+rect 1452 1368 1486 1402
+rect 1632 1368 1666 1402
+rect 1912 1368 1946 1402
+rect 2092 1368 2126 1402
+rect 2272 1368 2306 1402
+rect 2627 1368 2661 1402
+rect 2807 1368 2841 1402
+rect 716 988 750 1022
+rect 2022 988 2056 1022
+rect 2747 988 2781 1022
+rect 176 588 210 622
+rect 1256 588 1290 622
+rect 1482 588 1516 622
+rect 3682 791 3716 825
 << locali >>
-rect 130 1723 146 1757
-rect 2434 1723 2450 1757
-rect 234 1605 268 1621
-rect 234 1318 268 1461
-rect 414 1605 448 1723
-rect 414 1445 448 1461
-rect 768 1605 802 1621
-rect 768 1445 802 1461
-rect 880 1605 914 1621
-rect 880 1445 914 1461
-rect 1284 1605 1318 1723
-rect 1284 1445 1318 1461
-rect 1514 1605 1548 1621
-rect 1514 1445 1548 1461
-rect 1694 1605 1728 1723
-rect 2229 1643 2263 1653
-rect 1694 1445 1728 1461
-rect 1874 1605 1908 1621
-rect 1874 1402 1908 1461
-rect 308 1368 324 1402
-rect 358 1368 374 1402
-rect 488 1368 504 1402
-rect 538 1368 554 1402
-rect 668 1368 684 1402
-rect 718 1368 734 1402
-rect 948 1368 964 1402
-rect 998 1368 1014 1402
-rect 1128 1368 1144 1402
-rect 1178 1368 1194 1402
-rect 1408 1368 1424 1402
-rect 1458 1368 1474 1402
-rect 1588 1368 1604 1402
-rect 1638 1368 1654 1402
-rect 1768 1368 1784 1402
-rect 1818 1368 1834 1402
-rect 1874 1368 2139 1402
-rect 2173 1368 2189 1402
-rect 234 1242 268 1258
-rect 414 1318 448 1334
-rect 414 1175 448 1258
-rect 594 1318 628 1334
-rect 594 1242 628 1258
-rect 824 1318 858 1334
-rect 824 1175 858 1258
-rect 1054 1318 1088 1334
-rect 1054 1242 1088 1258
-rect 1228 1318 1262 1334
-rect 1228 1175 1262 1258
-rect 1340 1318 1374 1334
-rect 1340 1242 1374 1258
-rect 1694 1318 1728 1334
-rect 1694 1175 1728 1258
-rect 1874 1318 1908 1368
-rect 1874 1242 1908 1258
-rect 2049 1318 2083 1334
-rect 2049 1242 2083 1258
-rect 2229 1318 2263 1461
-rect 2409 1637 2443 1653
-rect 2409 1445 2443 1461
-rect 2303 1368 2319 1402
-rect 2353 1368 2369 1402
-rect 2229 1242 2263 1258
+rect 618 1723 634 1757
+rect 2922 1723 2938 1757
+rect 722 1605 756 1621
+rect 722 1318 756 1461
+rect 902 1605 936 1723
+rect 902 1445 936 1461
+rect 1256 1605 1290 1621
+rect 1256 1445 1290 1461
+rect 1368 1605 1402 1621
+rect 1368 1445 1402 1461
+rect 1772 1605 1806 1723
+rect 1772 1445 1806 1461
+rect 2002 1605 2036 1621
+rect 2002 1445 2036 1461
+rect 2182 1605 2216 1723
+rect 2717 1643 2751 1653
+rect 2182 1445 2216 1461
+rect 2362 1605 2396 1621
+rect 2362 1402 2396 1461
+rect 796 1368 812 1402
+rect 846 1368 862 1402
+rect 976 1368 992 1402
+rect 1026 1368 1042 1402
+rect 1156 1368 1172 1402
+rect 1206 1368 1222 1402
+rect 1436 1368 1452 1402
+rect 1486 1368 1502 1402
+rect 1616 1368 1632 1402
+rect 1666 1368 1682 1402
+rect 1896 1368 1912 1402
+rect 1946 1368 1962 1402
+rect 2076 1368 2092 1402
+rect 2126 1368 2142 1402
+rect 2256 1368 2272 1402
+rect 2306 1368 2322 1402
+rect 2362 1368 2627 1402
+rect 2661 1368 2677 1402
+rect 722 1242 756 1258
+rect 902 1318 936 1334
+rect 902 1175 936 1258
+rect 1082 1318 1116 1334
+rect 1082 1242 1116 1258
+rect 1312 1318 1346 1334
+rect 1312 1175 1346 1258
+rect 1542 1318 1576 1334
+rect 1542 1242 1576 1258
+rect 1716 1318 1750 1334
+rect 1716 1175 1750 1258
+rect 1828 1318 1862 1334
+rect 1828 1242 1862 1258
+rect 2182 1318 2216 1334
+rect 2182 1175 2216 1258
+rect 2362 1318 2396 1368
+rect 2362 1242 2396 1258
+rect 2537 1318 2571 1334
+rect 2537 1242 2571 1258
+rect 2717 1318 2751 1461
+rect 2897 1637 2931 1653
+rect 2897 1445 2931 1461
+rect 2791 1368 2807 1402
+rect 2841 1368 2857 1402
+rect 2717 1242 2751 1258
 rect 44 1141 60 1175
-rect 2620 1141 2636 1175
-rect 195 988 211 1022
-rect 245 988 261 1022
-rect 491 988 507 1022
-rect 541 988 557 1022
-rect 1615 988 1631 1022
-rect 1665 988 1681 1022
-rect 2453 1020 2469 1054
-rect 2503 1020 2519 1054
-rect 132 938 166 954
+rect 3736 1141 3752 1175
+rect 700 988 716 1022
+rect 750 988 766 1022
+rect 2006 988 2022 1022
+rect 2056 988 2072 1022
+rect 2731 988 2747 1022
+rect 2781 988 2797 1022
+rect 3569 1020 3585 1054
+rect 3619 1020 3635 1054
+rect 358 938 392 954
+rect 160 588 176 622
+rect 210 588 226 622
+rect 132 538 166 554
 rect 132 146 166 162
-rect 290 938 324 954
-rect 290 146 324 162
-rect 428 938 462 954
-rect 428 146 462 162
-rect 586 938 620 954
-rect 1402 938 1436 954
-rect 752 588 768 622
-rect 802 588 818 622
-rect 978 588 994 622
-rect 1028 588 1044 622
-rect 1204 588 1220 622
-rect 1254 588 1270 622
-rect 586 146 620 162
-rect 724 538 758 554
-rect 724 146 758 162
-rect 812 538 846 554
-rect 812 146 846 162
-rect 950 538 984 554
-rect 950 146 984 162
-rect 1038 538 1072 554
-rect 1038 146 1072 162
-rect 1176 538 1210 554
-rect 1176 146 1210 162
-rect 1264 538 1298 554
-rect 1264 146 1298 162
-rect 1402 69 1436 162
-rect 1860 938 1894 954
-rect 1860 146 1894 162
-rect 2318 938 2352 954
-rect 2550 590 2566 624
-rect 2600 590 2616 624
-rect 2318 69 2352 162
-rect 2453 162 2469 196
-rect 2503 162 2519 196
-rect 2453 69 2519 162
+rect 220 538 254 554
+rect 220 146 254 162
+rect 358 146 392 162
+rect 716 938 750 954
+rect 716 146 750 162
+rect 1074 938 1108 954
+rect 1664 938 1698 954
+rect 1240 588 1256 622
+rect 1290 588 1306 622
+rect 1466 588 1482 622
+rect 1516 588 1532 622
+rect 1074 146 1108 162
+rect 1212 538 1246 554
+rect 1212 146 1246 162
+rect 1300 538 1334 554
+rect 1300 146 1334 162
+rect 1438 538 1472 554
+rect 1438 146 1472 162
+rect 1526 538 1560 554
+rect 1526 146 1560 162
+rect 1664 146 1698 162
+rect 2022 938 2056 954
+rect 2022 146 2056 162
+rect 2380 938 2414 954
+rect 2380 146 2414 162
+rect 2518 938 2552 954
+rect 2518 69 2552 162
+rect 2976 938 3010 954
+rect 2976 146 3010 162
+rect 3434 938 3468 954
+rect 3666 791 3682 825
+rect 3716 791 3732 825
+rect 3434 69 3468 162
+rect 3569 562 3585 596
+rect 3619 562 3635 596
+rect 3569 69 3635 562
 rect 44 35 60 69
-rect 2620 35 2636 69
+rect 3736 35 3752 69
 << viali >>
-rect 146 1723 2434 1757
-rect 768 1503 802 1537
-rect 880 1503 914 1537
-rect 1514 1533 1548 1567
-rect 2229 1637 2263 1643
-rect 2229 1609 2263 1637
-rect 324 1368 358 1402
-rect 504 1368 538 1402
-rect 684 1368 718 1402
-rect 964 1368 998 1402
-rect 1144 1368 1178 1402
-rect 1424 1368 1458 1402
-rect 1604 1368 1638 1402
-rect 1784 1368 1818 1402
-rect 234 1271 268 1305
-rect 594 1271 628 1305
-rect 1054 1271 1088 1305
-rect 1340 1271 1374 1305
-rect 2049 1271 2083 1305
-rect 2409 1503 2443 1537
-rect 2319 1368 2353 1402
-rect 60 1141 2620 1175
-rect 211 988 245 1022
-rect 507 988 541 1022
-rect 1631 988 1665 1022
-rect 2469 1020 2503 1054
-rect 132 203 166 237
-rect 290 203 324 237
-rect 428 323 462 357
-rect 768 588 802 622
-rect 994 588 1028 622
-rect 1220 588 1254 622
-rect 586 323 620 357
-rect 724 203 758 237
-rect 812 443 846 477
-rect 950 323 984 357
-rect 1038 443 1072 477
-rect 1176 203 1210 237
-rect 1264 443 1298 477
-rect 1402 162 1436 374
-rect 1860 883 1894 917
-rect 1860 443 1894 477
-rect 2318 162 2352 938
-rect 2566 590 2600 624
-rect 60 35 2620 69
+rect 634 1723 2922 1757
+rect 1256 1503 1290 1537
+rect 1368 1503 1402 1537
+rect 2002 1533 2036 1567
+rect 2717 1637 2751 1643
+rect 2717 1609 2751 1637
+rect 812 1368 846 1402
+rect 992 1368 1026 1402
+rect 1172 1368 1206 1402
+rect 1452 1368 1486 1402
+rect 1632 1368 1666 1402
+rect 1912 1368 1946 1402
+rect 2092 1368 2126 1402
+rect 2272 1368 2306 1402
+rect 722 1271 756 1305
+rect 1082 1271 1116 1305
+rect 1542 1271 1576 1305
+rect 1828 1271 1862 1305
+rect 2537 1271 2571 1305
+rect 2897 1503 2931 1537
+rect 2807 1368 2841 1402
+rect 60 1141 3736 1175
+rect 716 988 750 1022
+rect 2022 988 2056 1022
+rect 2747 988 2781 1022
+rect 3585 1020 3619 1054
+rect 358 663 392 697
+rect 176 588 210 622
+rect 132 193 166 227
+rect 220 473 254 507
+rect 716 193 750 227
+rect 1074 663 1108 697
+rect 1664 663 1698 697
+rect 1256 588 1290 622
+rect 1482 588 1516 622
+rect 1212 193 1246 227
+rect 1300 473 1334 507
+rect 1438 473 1472 507
+rect 1526 193 1560 227
+rect 2022 193 2056 227
+rect 2380 663 2414 697
+rect 2518 162 2552 938
+rect 2976 883 3010 917
+rect 2976 473 3010 507
+rect 3434 162 3468 938
+rect 3682 791 3716 825
+rect 60 35 3736 69
 << metal1 >>
-rect 0 1757 2680 1806
-rect 0 1723 146 1757
-rect 2434 1723 2680 1757
-rect 0 1710 2680 1723
-rect 2557 1655 2609 1658
-rect 2223 1652 2609 1655
-rect 2223 1643 2557 1652
-rect 2223 1609 2229 1643
-rect 2263 1609 2557 1643
-rect 315 1596 367 1602
-rect 1135 1596 1187 1602
-rect 2223 1600 2557 1609
-rect 2223 1597 2609 1600
-rect 315 1402 367 1544
-rect 762 1537 808 1549
-rect 762 1503 768 1537
-rect 802 1503 808 1537
-rect 762 1491 808 1503
-rect 874 1537 920 1549
-rect 874 1503 880 1537
-rect 914 1503 920 1537
-rect 874 1491 920 1503
-rect 2557 1594 2609 1597
-rect 1508 1567 1554 1579
-rect 315 1368 324 1402
-rect 358 1368 367 1402
-rect 315 1353 367 1368
-rect 498 1402 544 1414
-rect 498 1368 504 1402
-rect 538 1368 544 1402
-rect 498 1356 544 1368
-rect 675 1411 727 1417
-rect 228 1305 274 1317
-rect 504 1305 538 1356
-rect 675 1353 727 1359
-rect 228 1271 234 1305
-rect 268 1271 538 1305
-rect 588 1305 634 1317
-rect 768 1305 802 1491
-rect 588 1271 594 1305
-rect 628 1300 802 1305
-rect 880 1305 914 1491
-rect 955 1411 1007 1417
-rect 955 1353 1007 1359
-rect 1135 1402 1187 1544
-rect 1135 1368 1144 1402
-rect 1178 1368 1187 1402
-rect 1135 1353 1187 1368
-rect 1340 1533 1514 1567
-rect 1548 1533 2353 1567
-rect 1340 1317 1374 1533
-rect 1508 1521 1554 1533
-rect 1595 1496 1647 1502
-rect 1415 1411 1467 1417
-rect 1415 1353 1467 1359
-rect 1595 1402 1647 1444
-rect 1784 1414 1818 1533
-rect 2319 1414 2353 1533
-rect 2403 1537 2449 1549
-rect 2403 1503 2409 1537
-rect 2443 1503 2449 1537
-rect 2403 1491 2449 1503
-rect 1595 1368 1604 1402
-rect 1638 1368 1647 1402
-rect 1595 1353 1647 1368
-rect 1778 1402 1824 1414
-rect 1778 1368 1784 1402
-rect 1818 1368 1824 1402
-rect 1778 1356 1824 1368
-rect 2313 1402 2359 1414
-rect 2313 1368 2319 1402
-rect 2353 1368 2359 1402
-rect 2313 1356 2359 1368
-rect 985 1305 1094 1317
-rect 628 1294 811 1300
-rect 628 1271 759 1294
-rect 228 1259 274 1271
-rect 588 1259 634 1271
-rect 880 1294 1054 1305
-rect 880 1271 985 1294
-rect 759 1236 811 1242
-rect 1037 1271 1054 1294
-rect 1088 1271 1094 1305
-rect 1037 1242 1094 1271
-rect 1334 1305 1380 1317
-rect 1334 1271 1340 1305
-rect 1374 1271 1380 1305
-rect 1334 1259 1380 1271
-rect 2043 1305 2089 1317
-rect 2409 1305 2443 1491
-rect 2043 1271 2049 1305
-rect 2083 1271 2680 1305
-rect 2043 1259 2089 1271
-rect 985 1236 1094 1242
-rect 0 1175 2680 1206
+rect 0 1757 3796 1806
+rect 0 1723 634 1757
+rect 2922 1723 3796 1757
+rect 0 1710 3796 1723
+rect 3673 1655 3725 1658
+rect 2711 1652 3725 1655
+rect 2711 1643 3673 1652
+rect 2711 1609 2717 1643
+rect 2751 1609 3673 1643
+rect 803 1596 855 1602
+rect 1623 1596 1675 1602
+rect 2711 1600 3673 1609
+rect 2711 1597 3725 1600
+rect 803 1402 855 1544
+rect 1250 1537 1296 1549
+rect 1250 1503 1256 1537
+rect 1290 1503 1296 1537
+rect 1250 1491 1296 1503
+rect 1362 1537 1408 1549
+rect 1362 1503 1368 1537
+rect 1402 1503 1408 1537
+rect 1362 1491 1408 1503
+rect 3673 1594 3725 1597
+rect 1996 1567 2042 1579
+rect 803 1368 812 1402
+rect 846 1368 855 1402
+rect 803 1353 855 1368
+rect 986 1402 1032 1414
+rect 986 1368 992 1402
+rect 1026 1368 1032 1402
+rect 986 1356 1032 1368
+rect 1163 1411 1215 1417
+rect 716 1305 762 1317
+rect 992 1305 1026 1356
+rect 1163 1353 1215 1359
+rect 716 1271 722 1305
+rect 756 1271 1026 1305
+rect 1076 1305 1122 1317
+rect 1256 1305 1290 1491
+rect 1076 1271 1082 1305
+rect 1116 1300 1290 1305
+rect 1368 1305 1402 1491
+rect 1443 1411 1495 1417
+rect 1443 1353 1495 1359
+rect 1623 1402 1675 1544
+rect 1623 1368 1632 1402
+rect 1666 1368 1675 1402
+rect 1623 1353 1675 1368
+rect 1828 1533 2002 1567
+rect 2036 1533 2841 1567
+rect 1828 1317 1862 1533
+rect 1996 1521 2042 1533
+rect 2083 1496 2135 1502
+rect 1903 1411 1955 1417
+rect 1903 1353 1955 1359
+rect 2083 1402 2135 1444
+rect 2272 1414 2306 1533
+rect 2807 1414 2841 1533
+rect 2891 1537 2937 1549
+rect 2891 1503 2897 1537
+rect 2931 1503 2937 1537
+rect 2891 1491 2937 1503
+rect 2083 1368 2092 1402
+rect 2126 1368 2135 1402
+rect 2083 1353 2135 1368
+rect 2266 1402 2312 1414
+rect 2266 1368 2272 1402
+rect 2306 1368 2312 1402
+rect 2266 1356 2312 1368
+rect 2801 1402 2847 1414
+rect 2801 1368 2807 1402
+rect 2841 1368 2847 1402
+rect 2801 1356 2847 1368
+rect 1473 1305 1582 1317
+rect 1116 1294 1299 1300
+rect 1116 1271 1247 1294
+rect 716 1259 762 1271
+rect 1076 1259 1122 1271
+rect 1368 1294 1542 1305
+rect 1368 1271 1473 1294
+rect 1247 1236 1299 1242
+rect 1525 1271 1542 1294
+rect 1576 1271 1582 1305
+rect 1525 1242 1582 1271
+rect 1822 1305 1868 1317
+rect 1822 1271 1828 1305
+rect 1862 1271 1868 1305
+rect 1822 1259 1868 1271
+rect 2531 1305 2577 1317
+rect 2897 1305 2931 1491
+rect 2531 1271 2537 1305
+rect 2571 1271 3796 1305
+rect 2531 1259 2577 1271
+rect 1473 1236 1582 1242
+rect 0 1175 3796 1206
 rect 0 1141 60 1175
-rect 2620 1141 2680 1175
-rect 0 1110 2680 1141
+rect 3736 1141 3796 1175
+rect 0 1110 3796 1141
 rect 0 96 40 1110
-rect 2463 1054 2509 1066
-rect 202 1031 550 1037
-rect 254 1022 550 1031
-rect 254 988 507 1022
-rect 541 988 550 1022
-rect 254 979 550 988
-rect 202 973 550 979
-rect 1622 1031 1674 1037
-rect 1622 973 1674 979
-rect 1860 1020 2469 1054
-rect 2503 1020 2509 1054
-rect 1860 929 1894 1020
-rect 2463 1008 2509 1020
-rect 2312 938 2358 950
-rect 1854 917 1900 929
-rect 1854 883 1860 917
-rect 1894 883 1900 917
-rect 1854 871 1900 883
-rect 759 631 811 637
-rect 759 573 811 579
-rect 985 631 1037 637
-rect 985 573 1037 579
-rect 1211 631 1263 637
-rect 1211 573 1263 579
-rect 806 477 1900 489
-rect 806 443 812 477
-rect 846 443 1038 477
-rect 1072 443 1264 477
-rect 1298 443 1860 477
-rect 1894 443 1900 477
-rect 806 431 1900 443
-rect 1396 374 1442 400
-rect 419 366 471 372
-rect 419 308 471 314
-rect 580 357 990 369
-rect 580 323 586 357
-rect 620 323 950 357
-rect 984 323 990 357
-rect 580 311 990 323
-rect 123 246 175 252
-rect 123 188 175 194
-rect 284 237 764 249
-rect 284 203 290 237
-rect 324 203 724 237
-rect 758 203 764 237
-rect 284 191 764 203
-rect 1167 246 1219 252
-rect 1167 188 1219 194
-rect 1396 162 1402 374
-rect 1436 162 1442 374
-rect 1396 96 1442 162
-rect 2312 162 2318 938
-rect 2352 162 2358 938
-rect 2557 633 2609 639
-rect 2557 575 2609 581
-rect 2312 96 2358 162
-rect 2640 96 2680 1110
-rect 0 69 2680 96
+rect 700 1031 2072 1037
+rect 700 1022 1360 1031
+rect 700 988 716 1022
+rect 750 988 1360 1022
+rect 700 979 1360 988
+rect 1412 1022 2072 1031
+rect 1412 988 2022 1022
+rect 2056 988 2072 1022
+rect 1412 979 2072 988
+rect 700 973 2072 979
+rect 2490 938 2580 1110
+rect 3579 1054 3625 1066
+rect 2738 1031 2790 1037
+rect 2738 973 2790 979
+rect 2970 1020 3585 1054
+rect 3619 1020 3625 1054
+rect 1065 709 1117 712
+rect 352 706 1117 709
+rect 352 697 1065 706
+rect 352 663 358 697
+rect 392 663 1065 697
+rect 352 654 1065 663
+rect 352 651 1117 654
+rect 1065 648 1117 651
+rect 1655 709 1707 712
+rect 1655 706 2420 709
+rect 1707 697 2420 706
+rect 1707 663 2380 697
+rect 2414 663 2420 697
+rect 1707 654 2420 663
+rect 1655 651 2420 654
+rect 1655 648 1707 651
+rect 167 631 219 637
+rect 167 573 219 579
+rect 1247 631 1299 637
+rect 1247 573 1299 579
+rect 1473 631 1525 637
+rect 1473 573 1525 579
+rect 214 507 260 519
+rect 1294 507 1340 519
+rect 1432 507 1478 519
+rect 2404 516 2456 522
+rect 214 473 220 507
+rect 254 473 1300 507
+rect 1334 473 1438 507
+rect 1472 473 2404 507
+rect 214 461 260 473
+rect 1294 461 1340 473
+rect 1432 461 1478 473
+rect 2404 458 2456 464
+rect 123 236 175 242
+rect 123 178 175 184
+rect 710 227 756 239
+rect 1206 227 1252 239
+rect 710 193 716 227
+rect 750 193 1212 227
+rect 1246 193 1252 227
+rect 710 181 756 193
+rect 1206 181 1252 193
+rect 1520 227 1566 239
+rect 2016 227 2062 239
+rect 1520 193 1526 227
+rect 1560 193 2022 227
+rect 2056 193 2062 227
+rect 1520 181 1566 193
+rect 2016 181 2062 193
+rect 2490 162 2518 938
+rect 2552 162 2580 938
+rect 2970 917 3016 1020
+rect 3579 1008 3625 1020
+rect 2970 883 2976 917
+rect 3010 883 3016 917
+rect 2614 516 2666 522
+rect 2970 507 3016 883
+rect 2666 473 2976 507
+rect 3010 473 3016 507
+rect 2614 458 2666 464
+rect 2970 461 3016 473
+rect 3406 938 3496 950
+rect 2490 96 2580 162
+rect 3406 162 3434 938
+rect 3468 162 3496 938
+rect 3673 834 3725 840
+rect 3673 776 3725 782
+rect 3406 96 3496 162
+rect 3756 96 3796 1110
+rect 0 69 3796 96
 rect 0 35 60 69
-rect 2620 35 2680 69
-rect 0 0 2680 35
+rect 3736 35 3796 69
+rect 0 0 3796 35
 << via1 >>
-rect 315 1544 367 1596
-rect 2557 1600 2609 1652
-rect 1135 1544 1187 1596
-rect 675 1402 727 1411
-rect 675 1368 684 1402
-rect 684 1368 718 1402
-rect 718 1368 727 1402
-rect 675 1359 727 1368
-rect 955 1402 1007 1411
-rect 955 1368 964 1402
-rect 964 1368 998 1402
-rect 998 1368 1007 1402
-rect 955 1359 1007 1368
-rect 1595 1444 1647 1496
-rect 1415 1402 1467 1411
-rect 1415 1368 1424 1402
-rect 1424 1368 1458 1402
-rect 1458 1368 1467 1402
-rect 1415 1359 1467 1368
-rect 759 1242 811 1294
-rect 985 1242 1037 1294
-rect 202 1022 254 1031
-rect 202 988 211 1022
-rect 211 988 245 1022
-rect 245 988 254 1022
-rect 202 979 254 988
-rect 1622 1022 1674 1031
-rect 1622 988 1631 1022
-rect 1631 988 1665 1022
-rect 1665 988 1674 1022
-rect 1622 979 1674 988
-rect 759 622 811 631
-rect 759 588 768 622
-rect 768 588 802 622
-rect 802 588 811 622
-rect 759 579 811 588
-rect 985 622 1037 631
-rect 985 588 994 622
-rect 994 588 1028 622
-rect 1028 588 1037 622
-rect 985 579 1037 588
-rect 1211 622 1263 631
-rect 1211 588 1220 622
-rect 1220 588 1254 622
-rect 1254 588 1263 622
-rect 1211 579 1263 588
-rect 419 357 471 366
-rect 419 323 428 357
-rect 428 323 462 357
-rect 462 323 471 357
-rect 419 314 471 323
-rect 123 237 175 246
-rect 123 203 132 237
-rect 132 203 166 237
-rect 166 203 175 237
-rect 123 194 175 203
-rect 1167 237 1219 246
-rect 1167 203 1176 237
-rect 1176 203 1210 237
-rect 1210 203 1219 237
-rect 1167 194 1219 203
-rect 2557 624 2609 633
-rect 2557 590 2566 624
-rect 2566 590 2600 624
-rect 2600 590 2609 624
-rect 2557 581 2609 590
+rect 803 1544 855 1596
+rect 3673 1600 3725 1652
+rect 1623 1544 1675 1596
+rect 1163 1402 1215 1411
+rect 1163 1368 1172 1402
+rect 1172 1368 1206 1402
+rect 1206 1368 1215 1402
+rect 1163 1359 1215 1368
+rect 1443 1402 1495 1411
+rect 1443 1368 1452 1402
+rect 1452 1368 1486 1402
+rect 1486 1368 1495 1402
+rect 1443 1359 1495 1368
+rect 2083 1444 2135 1496
+rect 1903 1402 1955 1411
+rect 1903 1368 1912 1402
+rect 1912 1368 1946 1402
+rect 1946 1368 1955 1402
+rect 1903 1359 1955 1368
+rect 1247 1242 1299 1294
+rect 1473 1242 1525 1294
+rect 1360 979 1412 1031
+rect 2738 1022 2790 1031
+rect 2738 988 2747 1022
+rect 2747 988 2781 1022
+rect 2781 988 2790 1022
+rect 2738 979 2790 988
+rect 1065 697 1117 706
+rect 1065 663 1074 697
+rect 1074 663 1108 697
+rect 1108 663 1117 697
+rect 1065 654 1117 663
+rect 1655 697 1707 706
+rect 1655 663 1664 697
+rect 1664 663 1698 697
+rect 1698 663 1707 697
+rect 1655 654 1707 663
+rect 167 622 219 631
+rect 167 588 176 622
+rect 176 588 210 622
+rect 210 588 219 622
+rect 167 579 219 588
+rect 1247 622 1299 631
+rect 1247 588 1256 622
+rect 1256 588 1290 622
+rect 1290 588 1299 622
+rect 1247 579 1299 588
+rect 1473 622 1525 631
+rect 1473 588 1482 622
+rect 1482 588 1516 622
+rect 1516 588 1525 622
+rect 1473 579 1525 588
+rect 2404 464 2456 516
+rect 123 227 175 236
+rect 123 193 132 227
+rect 132 193 166 227
+rect 166 193 175 227
+rect 123 184 175 193
+rect 2614 464 2666 516
+rect 3673 825 3725 834
+rect 3673 791 3682 825
+rect 3682 791 3716 825
+rect 3716 791 3725 825
+rect 3673 782 3725 791
 << metal2 >>
-rect 2557 1652 2609 1658
-rect 315 1596 367 1602
-rect 0 1550 315 1590
-rect 1135 1596 1187 1602
-rect 367 1550 1135 1590
-rect 315 1538 367 1544
-rect 2557 1594 2609 1600
-rect 1135 1538 1187 1544
-rect 1595 1496 1647 1502
-rect 0 1450 1595 1490
-rect 1595 1438 1647 1444
-rect 675 1411 727 1417
-rect 0 1365 675 1405
-rect 955 1411 1007 1417
-rect 727 1365 955 1405
-rect 675 1353 727 1359
-rect 1415 1411 1467 1417
-rect 1007 1365 1415 1405
-rect 955 1353 1007 1359
-rect 759 1294 811 1300
-rect 759 1236 811 1242
-rect 985 1294 1037 1300
-rect 985 1236 1037 1242
-rect 202 1031 254 1037
-rect 202 973 254 979
-rect 123 246 175 252
-rect 123 188 175 194
-rect 129 0 169 188
-rect 208 0 248 973
-rect 765 637 805 1236
-rect 991 637 1031 1236
-rect 1217 637 1257 1365
-rect 1415 1353 1467 1359
-rect 1622 1031 1674 1037
-rect 1622 973 1674 979
-rect 759 631 811 637
-rect 759 573 811 579
-rect 985 631 1037 637
-rect 985 573 1037 579
-rect 1211 631 1263 637
-rect 1211 573 1263 579
-rect 419 366 471 372
-rect 419 308 471 314
-rect 425 0 465 308
-rect 1167 246 1219 252
-rect 1167 188 1219 194
-rect 1173 0 1213 188
-rect 1628 0 1668 973
-rect 2563 820 2603 1594
-rect 2563 780 2680 820
-rect 2563 639 2603 780
-rect 2557 633 2609 639
-rect 2557 575 2609 581
+rect 3673 1652 3725 1658
+rect 803 1596 855 1602
+rect 0 1550 803 1590
+rect 1623 1596 1675 1602
+rect 855 1550 1623 1590
+rect 803 1538 855 1544
+rect 3673 1594 3725 1600
+rect 1623 1538 1675 1544
+rect 2083 1496 2135 1502
+rect 0 1450 2083 1490
+rect 2083 1438 2135 1444
+rect 1163 1411 1215 1417
+rect 0 1365 1163 1405
+rect 173 637 213 1365
+rect 1443 1411 1495 1417
+rect 1215 1365 1443 1405
+rect 1163 1353 1215 1359
+rect 1903 1411 1955 1417
+rect 1495 1365 1903 1405
+rect 1443 1353 1495 1359
+rect 1903 1353 1955 1359
+rect 1247 1294 1299 1300
+rect 1247 1236 1299 1242
+rect 1473 1294 1525 1300
+rect 1473 1236 1525 1242
+rect 1065 706 1117 712
+rect 1065 648 1117 654
+rect 167 631 219 637
+rect 167 573 219 579
+rect 123 236 175 242
+rect 123 178 175 184
+rect 129 0 169 178
+rect 1071 0 1111 648
+rect 1253 637 1293 1236
+rect 1360 1031 1412 1037
+rect 1360 973 1412 979
+rect 1247 631 1299 637
+rect 1247 573 1299 579
+rect 1366 0 1406 973
+rect 1479 637 1519 1236
+rect 2738 1031 2790 1037
+rect 2738 973 2790 979
+rect 1655 706 1707 712
+rect 1655 648 1707 654
+rect 1473 631 1525 637
+rect 1473 573 1525 579
+rect 1661 0 1701 648
+rect 2404 516 2456 522
+rect 2614 516 2666 522
+rect 2456 470 2614 510
+rect 2404 458 2456 464
+rect 2614 458 2666 464
+rect 2744 0 2784 973
+rect 3679 840 3719 1594
+rect 3673 834 3725 840
+rect 3725 782 3796 820
+rect 3673 780 3796 782
+rect 3673 776 3725 780
 << labels >>
 rlabel metal2 0 1550 52 1590 0 D
 port 1 nsew signal input
@@ -821,23 +877,23 @@ rlabel metal2 0 1365 52 1405 0 CAL
 port 2 nsew signal input
 rlabel metal2 0 1450 52 1490 0 SAMPLE
 port 3 nsew signal input
-rlabel metal2 1628 0 1668 40 0 VBN
+rlabel metal2 2744 0 2784 40 0 VBN
 port 4 nsew signal input
-rlabel metal2 208 0 248 40 0 VCAS
+rlabel metal2 1366 0 1406 40 0 VCAS
 port 5 nsew signal input
-rlabel metal2 2628 780 2680 820 0 H
+rlabel metal2 3744 780 3796 820 0 H
 port 6 nsew signal bidirectional
-rlabel metal1 2628 1271 2680 1305 0 X
+rlabel metal1 3744 1271 3796 1305 0 X
 port 7 nsew signal bidirectional
-rlabel metal2 1173 0 1213 40 0 ICAL
+rlabel metal2 129 0 169 40 0 ICAL
 port 8 nsew signal bidirectional
-rlabel metal2 129 0 169 40 0 OUTP
+rlabel metal2 1071 0 1111 40 0 OUTP
 port 9 nsew signal output
-rlabel metal2 425 0 465 40 0 OUTN
+rlabel metal2 1661 0 1701 40 0 OUTN
 port 10 nsew signal output
-rlabel metal1 0 1710 2680 1806 0 VDD
+rlabel metal1 0 1710 3796 1806 0 VDD
 port 11 nsew power bidirectional
-rlabel metal1 0 0 2680 96 0 VSS
+rlabel metal1 0 0 3796 96 0 VSS
 port 12 nsew ground bidirectional
-rlabel metal1 1500 431 1540 489 0 N3
+rlabel metal1 900 473 940 507 0 N3
 << end >>

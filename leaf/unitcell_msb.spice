@@ -2,15 +2,18 @@
 
 .subckt unitcell_msb D CAL SAMPLE VBN VCAS H X ICAL OUTP OUTN VDD VSS
 
-* unit source and calibration transistor
-XM0 N3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=2
-XM1 N3 H VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4
+* unit source in two fingers and calibration transistor
+XM0A N3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2
+XM0B N3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2
+XM1 N3 H VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2
 
 * data switches and cascodes
 XS1 N3 G1 N4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 XS2 N3 G2 N5 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
-XM4 N4 VCAS OUTP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5
-XM5 N5 VCAS OUTN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5
+XM4A OUTP VCAS N4 VSS sky130_fd_pr__nfet_01v8 w=4 l=1.5
+XM4B OUTP VCAS N4 VSS sky130_fd_pr__nfet_01v8 w=4 l=1.5
+XM5A OUTN VCAS N5 VSS sky130_fd_pr__nfet_01v8 w=4 l=1.5
+XM5B OUTN VCAS N5 VSS sky130_fd_pr__nfet_01v8 w=4 l=1.5
 
 * calibration switch
 XS3 N3 CAL ICAL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15

@@ -65,41 +65,34 @@ drc off
 load unitcell_msb_drawing -silent
 
 # Draw wells and rails
-rect nwell 0.40 7.00 12.50 9.03
+rect nwell 2.84 7.00 14.94 9.03
 
-rect psd 0.15 0.13 13.25 0.42
-rect locali 0.22 0.175 13.18 0.345
-rect psc 0.30 0.175 13.10 0.345
-rect metal1 0.00 0.00 13.40 0.48
-rect mcon 0.30 0.175 13.10 0.345
+rect psd 0.15 0.13 18.83 0.42
+rect locali 0.22 0.175 18.76 0.345
+rect psc 0.30 0.175 18.68 0.345
+rect metal1 0.00 0.00 18.98 0.48
+rect mcon 0.30 0.175 18.68 0.345
 
-rect psd 0.15 5.63 13.25 5.95
-rect locali 0.22 5.705 13.18 5.875
-rect psc 0.30 5.705 13.10 5.875
-rect metal1 0.00 5.55 13.40 6.03
-rect mcon 0.30 5.705 13.10 5.875
+rect psd 0.15 5.63 18.83 5.95
+rect locali 0.22 5.705 18.76 5.875
+rect psc 0.30 5.705 18.68 5.875
+rect metal1 0.00 5.55 18.98 6.03
+rect mcon 0.30 5.705 18.68 5.875
 
-rect nsd 0.58 8.55 12.32 8.85
-rect locali 0.65 8.615 12.25 8.785
-rect nsc 0.73 8.615 12.17 8.785
-rect metal1 0.00 8.55 13.40 9.03
-rect mcon 0.73 8.615 12.17 8.785
+rect nsd 3.02 8.55 14.76 8.85
+rect locali 3.09 8.615 14.69 8.785
+rect nsc 3.17 8.615 14.61 8.785
+rect metal1 0.00 8.55 18.98 9.03
+rect mcon 3.17 8.615 14.61 8.785
 
 # Tie the VSS strap to the rail at both sides
 rect metal1 0.00 0.00 0.20 6.03
-rect metal1 13.20 0.00 13.40 6.03
+rect metal1 18.78 0.00 18.98 6.03
 
-# Draw the cascodes M4 and M5, alike
-foreach left {0.60 2.08} {
-    rect ndiff $left 0.75 [expr {$left + 1.08}] 4.75
-    rect poly [expr {$left + 0.29}] 0.62 [expr {$left + 0.79}] 5.19
-    column ndc [expr {$left + 0.145}] 0.81 4.69
-    column ndc [expr {$left + 0.935}] 0.81 4.69
-    gate_pad [expr {$left + 0.54}] 5.025
-}
-
-# Draw the switches S1, S2 and S3, alike
-foreach left {3.56 4.69 5.82} {
+# Draw the switches S3, S1 and S2, alike
+# S1 and S2 sit mirrored between the cascodes with their node 3 columns facing, so
+# that nodes 4 and 5 get the same wiring.
+foreach left {0.60 6.00 7.13} {
     rect ndiff $left 0.75 [expr {$left + 0.73}] 2.75
     rect poly [expr {$left + 0.29}] 0.62 [expr {$left + 0.44}] 3.19
     column ndc [expr {$left + 0.145}] 0.81 2.69
@@ -107,202 +100,223 @@ foreach left {3.56 4.69 5.82} {
     gate_pad [expr {$left + 0.365}] 3.025
 }
 
-# Draw the unit source M0, two fingers around a shared drain
-rect ndiff 6.95 0.75 11.82 4.75
-rect poly 7.24 0.62 9.24 5.19
-rect poly 9.53 0.62 11.53 5.19
-rect poly 7.24 4.86 11.53 5.19
-column ndc 7.095 0.81 4.69
-column ndc 9.385 0.81 4.69
-column ndc 11.675 0.81 4.69
-gate_pad 8.24 5.025
-rect locali 7.01 0.175 7.18 0.73
-rect locali 11.59 0.175 11.76 0.73
+# Draw the cascodes M4 and M5, alike, two fingers around the node 4 or 5 column
+foreach {left drop strap} {1.73 3.725 0.145 8.26 0.145 3.725} {
+    rect ndiff $left 0.75 [expr {$left + 3.87}] 4.75
+    rect poly [expr {$left + 0.29}] 0.62 [expr {$left + 1.79}] 5.19
+    rect poly [expr {$left + 2.08}] 0.62 [expr {$left + 3.58}] 5.19
+    rect poly [expr {$left + 0.29}] 4.86 [expr {$left + 3.58}] 5.19
+    foreach offset {0.145 1.935 3.725} {
+        column ndc [expr {$left + $offset}] 0.81 4.69
+    }
+    gate_pad [expr {$left + 1.935}] 5.025
+    mcon_pad [expr {$left + 1.935}] 5.025
 
-# Strap the M0 sources in metal1, the left one below the node 3 track
-rect metal1 6.98 0.00 7.21 2.00
-rect mcon 7.01 0.81 7.18 1.87
-rect metal1 11.56 0.00 11.79 4.75
-rect mcon 11.59 0.81 11.76 4.69
+    # strap the outer columns, dropping the one nearer the switches to the bottom edge
+    via_stack [expr {$left + $drop}] 3.40
+    mcon_pad [expr {$left + $strap}] 3.40
+    rect metal1 [expr {$left + 0.03}] 3.255 [expr {$left + 3.84}] 3.545
+    rect metal2 [expr {$left + $drop - 0.10}] 0.00 [expr {$left + $drop + 0.10}] 3.40
+
+    # tap the inner column for node 4 or 5
+    mcon_pad [expr {$left + 1.935}] 1.05
+}
+
+# Draw the unit source M0, two fingers around a shared drain
+rect ndiff 12.53 0.75 17.40 4.75
+rect poly 12.82 0.62 14.82 5.19
+rect poly 15.11 0.62 17.11 5.19
+rect poly 12.82 4.86 17.11 5.19
+column ndc 12.675 0.81 4.69
+column ndc 14.965 0.81 4.69
+column ndc 17.255 0.81 4.69
+gate_pad 13.82 5.025
+rect locali 12.59 0.175 12.76 0.73
+rect locali 17.17 0.175 17.34 0.73
+
+# Strap the M0 sources to the rail in wide metal1 along their whole length
+rect metal1 12.45 0.00 12.90 6.03
+rect mcon 12.59 0.81 12.76 4.69
+rect metal1 17.03 0.00 17.48 4.75
+rect mcon 17.17 0.81 17.34 4.69
 
 # Draw the calibration transistor M1, turned so its long gate runs up
-rect ndiff 12.22 0.75 12.64 5.33
-rect poly 12.09 1.04 13.08 5.04
-rect locali 12.265 0.175 12.595 0.98
-rect ndc 12.345 0.81 12.515 0.98
-rect locali 12.265 5.10 12.595 5.27
-rect ndc 12.345 5.10 12.515 5.27
-gate_pad 12.915 3.035
+rect ndiff 17.80 2.75 18.22 5.33
+rect poly 17.67 3.04 18.66 5.04
+rect locali 17.845 0.175 18.175 2.98
+rect ndc 17.925 2.81 18.095 2.98
+rect locali 17.845 5.10 18.175 5.27
+rect ndc 17.925 5.10 18.095 5.27
+gate_pad 18.495 4.04
 
 # Draw the driver nfets
-rect ndiff 0.88 6.23 6.37 6.65
-rect ndiff 6.64 6.23 9.83 6.65
-rect ndiff 10.185 6.23 11.375 6.65
-foreach x {1.255 2.155 3.055 4.205 5.355 6.225 6.785 8.555 9.455 10.33 11.23} {
+rect ndiff 3.32 6.23 8.81 6.65
+rect ndiff 9.08 6.23 12.27 6.65
+rect ndiff 12.625 6.23 13.815 6.65
+foreach x {3.695 4.595 5.495 6.645 7.795 8.665 9.225 10.995 11.895 12.77 13.67} {
     column ndc $x 6.29 6.59
 }
 
 # Draw the driver pfets, the wider S4P last
-rect pdiff 0.88 7.245 4.07 8.085
-rect pdiff 4.34 7.245 9.83 8.085
-rect pdiff 11.085 7.245 12.275 8.245
-foreach x {1.255 2.155 3.925 4.485 6.505 7.655 8.555 9.455} {
+rect pdiff 3.32 7.245 6.51 8.085
+rect pdiff 6.78 7.245 12.27 8.085
+rect pdiff 13.525 7.245 14.715 8.245
+foreach x {3.695 4.595 6.365 6.925 8.945 10.095 10.995 11.895} {
     column pdc $x 7.305 8.025
 }
-foreach x {11.23 12.13} {
+foreach x {13.67 14.57} {
     column pdc $x 7.305 8.185
 }
 
 # Draw the driver gates with their pads between the rows
-foreach x {1.705 2.605 3.505 4.905 5.805 7.205 8.105 9.005} {
+foreach x {4.145 5.045 5.945 7.345 8.245 9.645 10.545 11.445} {
     rect poly [expr {$x - 0.075}] 6.10 [expr {$x + 0.075}] 8.215
     gate_pad $x 6.925
 }
-rect poly 10.705 6.10 10.855 7.09
-gate_pad 10.78 6.925
-rect poly 11.605 6.76 11.755 8.375
-gate_pad 11.68 6.925
+rect poly 13.145 6.10 13.295 7.09
+gate_pad 13.22 6.925
+rect poly 14.045 6.76 14.195 8.375
+gate_pad 14.12 6.925
 
 # Tie driver sources to the strap and the VDD rail
-foreach x {2.155 4.205 6.225 8.555} {
+foreach x {4.595 6.645 8.665 10.995} {
     rect locali [expr {$x - 0.085}] 5.705 [expr {$x + 0.085}] 6.67
 }
-foreach x {2.155 6.505 8.555} {
+foreach x {4.595 8.945 10.995} {
     rect locali [expr {$x - 0.085}] 7.225 [expr {$x + 0.085}] 8.785
 }
 
 # Join nfet and pfet drains of DN, SN and H in li
-rect locali 1.17 6.21 1.34 8.105
-rect locali 9.37 6.21 9.54 8.105
-rect locali 11.145 6.21 11.315 8.265
+rect locali 3.61 6.21 3.78 8.105
+rect locali 11.81 6.21 11.98 8.105
+rect locali 13.585 6.21 13.755 8.265
 
 # Route SN to the S4N gate in li
-rect locali 9.37 6.84 10.945 7.01
+rect locali 11.81 6.84 13.385 7.01
 
 # Route DN to the G1 NOR gate
-mcon_pad 1.255 6.44
-mcon_pad 2.605 6.925
-rect metal1 1.14 6.355 2.69 6.525
-rect metal1 2.52 6.355 2.69 7.07
+mcon_pad 3.695 6.44
+mcon_pad 5.045 6.925
+rect metal1 3.58 6.355 5.13 6.525
+rect metal1 4.96 6.355 5.13 7.07
 
 # Route G1 down to S1
-mcon_pad 3.055 6.44
-mcon_pad 3.925 7.60
-rect metal1 2.94 6.355 4.01 6.525
-rect metal1 3.84 6.355 4.01 7.745
-via_pad 3.925 6.34
-rect metal2 3.825 3.025 4.025 6.34
-via_stack 3.925 3.025
+mcon_pad 5.495 6.44
+mcon_pad 6.365 7.60
+rect metal1 5.38 6.355 6.45 6.525
+rect metal1 6.28 6.355 6.45 7.745
+via_pad 6.365 6.34
+rect metal2 6.265 3.025 6.465 6.34
+via_stack 6.365 3.025
 
 # Route G2 down to S2
-mcon_pad 4.485 7.60
-mcon_pad 5.355 6.44
-rect metal1 4.40 6.355 4.57 7.745
-rect metal1 4.40 6.355 5.47 6.525
-rect metal1 4.925 6.18 5.47 6.585
-via_pad 5.055 6.34
-rect metal2 4.955 3.025 5.155 6.34
-via_stack 5.055 3.025
+mcon_pad 6.925 7.60
+mcon_pad 7.795 6.44
+rect metal1 6.84 6.355 7.01 7.745
+rect metal1 6.84 6.355 7.91 6.525
+rect metal1 7.365 6.18 7.91 6.585
+via_pad 7.495 6.34
+rect metal2 7.395 3.025 7.595 6.34
+via_stack 7.495 3.025
 
 # Route SP to the NAND output, the SN inverter and S4P
-mcon_pad 6.785 6.44
-mcon_pad 7.655 7.75
-mcon_pad 9.005 6.925
-mcon_pad 11.68 6.925
-rect metal1 6.70 6.355 6.87 7.835
-rect metal1 6.70 7.665 11.765 7.835
-rect metal1 8.92 6.78 9.09 7.835
-rect metal1 11.595 6.78 11.765 7.835
+mcon_pad 9.225 6.44
+mcon_pad 10.095 7.75
+mcon_pad 11.445 6.925
+mcon_pad 14.12 6.925
+rect metal1 9.14 6.355 9.31 7.835
+rect metal1 9.14 7.665 14.205 7.835
+rect metal1 11.36 6.78 11.53 7.835
+rect metal1 14.035 6.78 14.205 7.835
 
 # Route D from the left edge
-rect metal2 0.00 7.75 5.935 7.95
-foreach x {1.705 5.805} {
+rect metal2 0.00 7.75 8.375 7.95
+foreach x {4.145 8.245} {
     rect metal1 [expr {$x - 0.13}] 6.765 [expr {$x + 0.13}] 8.01
     rect mcon [expr {$x - 0.085}] 6.84 [expr {$x + 0.085}] 7.01
     via_pad $x 7.85
 }
 
 # Route SAMPLE from the left edge
-rect metal2 0.00 7.25 8.235 7.45
-rect metal1 7.975 6.765 8.235 7.51
-rect mcon 8.02 6.84 8.19 7.01
-via_pad 8.105 7.35
+rect metal2 0.00 7.25 10.675 7.45
+rect metal1 10.415 6.765 10.675 7.51
+rect mcon 10.46 6.84 10.63 7.01
+via_pad 10.545 7.35
 
 # Route CAL from the left edge and down to S3
-rect metal2 0.00 6.825 7.335 7.025
-foreach x {3.505 4.905 7.205} {
+rect metal2 0.00 6.825 9.775 7.025
+foreach x {5.945 7.345 9.645} {
     via_stack $x 6.925
 }
-rect metal2 6.085 3.025 6.285 6.925
-via_stack 6.185 3.025
+rect metal2 0.865 3.025 1.065 6.925
+via_stack 0.965 3.025
 
 # Route X from both halves of S4 to the right edge
-mcon_pad 10.33 6.44
-mcon_pad 12.13 7.60
-rect metal1 10.215 6.355 13.40 6.525
-rect metal1 12.045 6.355 12.215 7.745
+mcon_pad 12.77 6.44
+mcon_pad 14.57 7.60
+rect metal1 12.655 6.355 18.98 6.525
+rect metal1 14.485 6.355 14.655 7.745
 
 # Route H from S4 to the M1 gate and the right edge
-mcon_pad 11.23 8.13
-rect metal1 11.115 7.985 13.045 8.275
-via_pad 12.915 8.13
-rect metal2 12.815 3.035 13.015 8.13
-via_stack 12.915 3.035
-rect metal2 12.815 3.90 13.40 4.10
+mcon_pad 13.67 8.13
+rect metal1 13.555 7.985 18.625 8.275
+via_pad 18.495 8.13
+rect metal2 18.395 4.04 18.595 8.13
+via_stack 18.495 4.04
+rect metal2 18.395 3.90 18.98 4.10
 
-# Route node 3 from the switches to M0 and M1
-foreach x {4.145 5.275 6.405 9.385} {
-    mcon_pad $x 2.30
+# Route node 3 from the switches past the cascodes to M0
+foreach x {1.185 6.585 7.275} {
+    mcon_pad $x 2.45
 }
-rect metal1 4.03 2.155 9.50 2.445
-mcon_pad 9.385 4.50
-mcon_pad 12.43 5.185
-rect metal1 9.30 4.355 9.47 5.27
-rect metal1 9.30 5.10 12.545 5.27
+rect metal1 1.07 2.365 12.28 2.535
 
-# Route nodes 4 and 5 from the switches to the cascodes
-foreach x {1.535 3.705} {
-    mcon_pad $x 1.10
-}
-rect metal1 1.42 0.955 3.82 1.245
-foreach x {3.015 4.835} {
-    mcon_pad $x 1.70
-}
-rect metal1 2.90 1.555 4.95 1.845
+# Hop node 3 over the left M0 source strap in metal2
+via_pad 12.15 2.45
+rect metal2 12.15 2.35 13.20 2.55
+via_pad 13.20 2.45
+rect metal1 13.07 2.365 15.08 2.535
+mcon_pad 14.965 2.45
 
-# Bring OUTP, OUTN and ICAL to the bottom edge
-via_stack 0.745 1.10
-rect metal2 0.645 0.00 0.845 1.10
-via_stack 2.225 1.70
-rect metal2 2.125 0.00 2.325 1.70
-via_stack 5.965 1.10
-rect metal2 5.865 0.00 6.065 1.10
+# Take node 3 up the drain column and over to M1
+mcon_pad 14.965 4.50
+rect metal1 14.85 2.305 15.08 5.27
+rect metal1 14.85 5.10 18.125 5.27
+mcon_pad 18.01 5.185
+
+# Route nodes 4 and 5 from the cascodes to the switches, mirrored
+mcon_pad 6.145 1.05
+rect metal1 3.55 0.965 6.26 1.135
+mcon_pad 7.715 1.05
+rect metal1 7.60 0.965 10.31 1.135
+
+# Bring ICAL to the bottom edge
+via_stack 0.745 1.05
+rect metal2 0.645 0.00 0.845 1.05
 
 # Bring VCAS and VBN to the bottom edge
-mcon_pad 1.14 5.025
-mcon_pad 2.62 5.025
-rect metal1 1.01 4.865 2.75 5.185
-via_pad 1.14 5.025
-rect metal2 1.04 0.00 1.24 5.025
-via_stack 8.24 5.025
-rect metal2 8.14 0.00 8.34 5.025
+rect metal1 3.50 4.865 10.36 5.185
+via_pad 6.93 5.025
+rect metal2 6.83 0.00 7.03 5.025
+via_stack 13.82 5.025
+rect metal2 13.72 0.00 13.92 5.025
 
 # Label ports in subcircuit order
 pin D 1 metal2 0.00 7.75 0.26 7.95 input signal
 pin CAL 2 metal2 0.00 6.825 0.26 7.025 input signal
 pin SAMPLE 3 metal2 0.00 7.25 0.26 7.45 input signal
-pin VBN 4 metal2 8.14 0.00 8.34 0.20 input signal
-pin VCAS 5 metal2 1.04 0.00 1.24 0.20 input signal
-pin H 6 metal2 13.14 3.90 13.40 4.10 inout signal
-pin X 7 metal1 13.14 6.355 13.40 6.525 inout signal
-pin ICAL 8 metal2 5.865 0.00 6.065 0.20 inout signal
-pin OUTP 9 metal2 0.645 0.00 0.845 0.20 output signal
-pin OUTN 10 metal2 2.125 0.00 2.325 0.20 output signal
-pin VDD 11 metal1 0.00 8.55 13.40 9.03 inout power
-pin VSS 12 metal1 0.00 0.00 13.40 0.48 inout ground
+pin VBN 4 metal2 13.72 0.00 13.92 0.20 input signal
+pin VCAS 5 metal2 6.83 0.00 7.03 0.20 input signal
+pin H 6 metal2 18.72 3.90 18.98 4.10 inout signal
+pin X 7 metal1 18.72 6.355 18.98 6.525 inout signal
+pin ICAL 8 metal2 0.645 0.00 0.845 0.20 inout signal
+pin OUTP 9 metal2 5.355 0.00 5.555 0.20 output signal
+pin OUTN 10 metal2 8.305 0.00 8.505 0.20 output signal
+pin VDD 11 metal1 0.00 8.55 18.98 9.03 inout power
+pin VSS 12 metal1 0.00 0.00 18.98 0.48 inout ground
 
 # Label node 3 for probing
-box values [grid 7.50] [grid 2.155] [grid 7.70] [grid 2.445]
+box values [grid 4.50] [grid 2.305] [grid 4.70] [grid 2.595]
 label N3 c metal1
 
 # Pin the timestamp so that every run writes the same file

@@ -22,7 +22,7 @@ $(GDS) &: design/dac8.tcl design/params.tcl $(wildcard tcl/suwik/*.tcl) $(wildca
 	@for file in $(GDS); do test -s $$file || { echo "missing $$file"; exit 1; }; done
 
 # tests, then the whole sign-off on what was just built
-test: all tcltest handtest signoff
+test: all tcltest handtest hand signoff
 
 tcltest:
 	tests/run_tcltest.sh

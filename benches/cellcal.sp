@@ -11,8 +11,8 @@ icas vdd vcas {i0}
 xm6a vcas vcas vref vss sky130_fd_pr__nfet_01v8 w=4 l=1.5
 xm6b vcas vcas vref vss sky130_fd_pr__nfet_01v8 w=4 l=1.5
 ical3 vdd vg2 {i0/10}
-xm3 vg2 vg2 vref vss sky130_fd_pr__nfet_01v8 w=8 l=1
-xm2 x vg2 ical vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=10
+xm3 vg2 vg2 vref vss sky130_fd_pr__nfet_01v8 w=8 l=8 m=2
+xm2 x vg2 ical vss sky130_fd_pr__nfet_01v8 w=8 l=8 m=20
 
 * VBN from a copy of M0 whose drain a cascode on VCAS holds near node 3
 ibn vdd vbn {0.95*i0}
@@ -54,7 +54,7 @@ vsamplenext samplenext 0 pwl(0 0 1005n 0 1005.1n {vdd})
 
 .control
 let i0 = 32u
-let window = 0.045
+let window = 0.034
 let ends = vector(3) - 1
 let hold = vector(3) + 0.85
 let error = vector(3)

@@ -10,8 +10,8 @@ icas vdd vcas {i0}
 xm6a vcas vcas vref vss sky130_fd_pr__nfet_01v8 w=4 l=1.5
 xm6b vcas vcas vref vss sky130_fd_pr__nfet_01v8 w=4 l=1.5
 ical3 vdd vg2 {i0/10}
-xm3 vg2 vg2 vref vss sky130_fd_pr__nfet_01v8 w=8 l=1
-xm2 x vg2 ical vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=10
+xm3 vg2 vg2 vref vss sky130_fd_pr__nfet_01v8 w=8 l=8 m=2
+xm2 x vg2 ical vss sky130_fd_pr__nfet_01v8 w=8 l=8 m=20
 ibn vdd vbn {0.95*i0}
 xbncasa vbn vcas nbn vss sky130_fd_pr__nfet_01v8 w=4 l=1.5
 xbncasb vbn vcas nbn vss sky130_fd_pr__nfet_01v8 w=4 l=1.5

@@ -24,8 +24,8 @@ namespace eval ::params {
     variable cas_l 1.5
 
     # hold switch S4, a transmission gate
-    variable s4n_w 0.42
-    variable s4p_w 1.0
+    variable s4n_w 0.84
+    variable s4p_w 2.0
     variable s4_l 0.15
 
     # cell drivers
@@ -39,13 +39,14 @@ namespace eval ::params {
 
     # common-gate M2 on X and its bias M3 at I0/10, both in equal units,
     # m2_m units for M2 and m3_m for M3, ten times as many in M2.
-    # Netlist every unit as its own device, or the kit's mismatch sees one unit.
-    variable m2_w 4.0
-    variable m2_l 2.0
-    variable m2_m 10
-    variable m3_w 4.0
-    variable m3_l 2.0
-    variable m3_m 1
+    # Netlist the units apart or with mult equal to their count, or the
+    # kit's mismatch sees one unit. L is long to keep ICAL still as X moves.
+    variable m2_w 8.0
+    variable m2_l 8.0
+    variable m2_m 20
+    variable m3_w 8.0
+    variable m3_l 8.0
+    variable m3_m 2
 
     # M6 in the bias, equal to the cascodes
     variable m6_w 4.0

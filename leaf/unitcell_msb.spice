@@ -19,8 +19,8 @@ XM5B OUTN VCAS N5 VSS sky130_fd_pr__nfet_01v8 w=4 l=1.5
 XS3 N3 CAL ICAL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 
 * hold switch, a transmission gate
-XS4N H SN X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XS4P H SP X VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XS4N H SN X VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XS4P H SP X VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
 
 * data inverter
 XDIN DN D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

@@ -1,0 +1,443 @@
+# dac8 hand analysis procedures
+
+package require Tcl 8.6
+package require math::statistics
+
+namespace eval ::hand {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable lines {}
+    variable checks {}
+
+    # corners, one ngspice run each
+    variable corners {
+        tt      {lib tt    vdd 1.8  temp 27  cap nom}
+        ss      {lib ss    vdd 1.62 temp 125 cap high}
+        ff_cold {lib ff    vdd 1.98 temp -40 cap low}
+        ff_hot  {lib ff    vdd 1.98 temp 125 cap low}
+    }
+    variable mismatch {lib tt_mm vdd 1.8 temp 27 seed 1}
+
+    # design rules of the analysis
+    variable m0_share 0.95
+    variable sigma_count 4.0
+    variable sat_margin 0.1
+    variable loop_ratio 0.25
+    variable ref_headroom 0.3
+    variable hold_time 20e-6
+    variable droop_limit 0.1
+    variable dv3_limit 10e-3
+    variable node_corners {tt ss ff_cold}
+    variable common_sigmas 2.2
+    variable source_sigmas 2.5
+    variable vss_wiring 20.0
+    variable x_alone 10e-9
+    variable settle_error 1e-4
+    variable slots 16
+    variable x_wiring 40e-15
+    variable spread_limit 0.25
+    variable spread_share 0.5
+    variable boltzmann 1.380649e-23
+}
+
+# Print and keep a report line
+
+proc ::hand::say {text} {
+    variable lines
+    lappend lines $text
+    puts $text
+}
+
+proc ::hand::reset {} {
+    variable lines {}
+    variable checks {}
+}
+
+# Judge one bound and print it
+proc ::hand::check {label value relation limit unit {scale 1.0} {format %.4g}} {
+    variable checks
+    switch -- $relation {
+        <= { set pass [expr {$value <= $limit}] }
+        >= { set pass [expr {$value >= $limit}] }
+        default { error "unknown relation $relation" }
+    }
+    set verdict [expr {$pass ? "PASS" : "FAIL"}]
+    set shown [format $format [expr {$value * $scale}]]
+    set bound [format $format [expr {$limit * $scale}]]
+    say [string trimright [format "%s  %s: %s %s %s %s" $verdict $label $shown $relation $bound $unit]]
+    lappend checks [list $label $pass]
+    return $pass
+}
+
+proc ::hand::failures {} {
+    variable checks
+    set failed {}
+    foreach item $checks {
+        lassign $item label pass
+        if {!$pass} { lappend failed $label }
+    }
+    return $failed
+}
+
+# Read the sizes of design/params.tcl
+proc ::hand::read_params {file} {
+    if {[namespace exists ::params]} { namespace delete ::params }
+    uplevel #0 [list source $file]
+    set values {}
+    foreach name [lsort [info vars ::params::*]] {
+        set value [set $name]
+        if {![number $value]} { error "params: $name is not a number: $value" }
+        dict set values [namespace tail $name] $value
+    }
+    return $values
+}
+
+proc ::hand::number {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
+# Write the run folder files
+proc ::hand::spice_params {params} {
+    variable m0_share
+    set text "* sizes from design/params.tcl\n"
+    dict for {name value} $params {
+        append text ".param $name=$value\n"
+    }
+    append text ".param m0_share=$m0_share\n"
+    return $text
+}
+
+proc ::hand::corner_header {name corner} {
+    global env
+    if {![info exists env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
+    set models [file join $env(PDK_ROOT) sky130A libs.tech combined]
+    if {![file exists [file join $models sky130.lib.spice]]} {
+        error "no sky130 models under $models"
+    }
+    set text "* corner $name, [dict get $corner vdd] V, [dict get $corner temp] C\n"
+    append text ".lib [file join $models sky130.lib.spice] [dict get $corner lib]\n"
+    if {[dict exists $corner cap]} {
+        append text ".include [file join $models continuous parameters_cap_[dict get $corner cap].spice]\n"
+    }
+    append text ".temp [dict get $corner temp]\n"
+    append text ".param vdd=[dict get $corner vdd]\n"
+    if {[dict exists $corner seed]} {
+        append text ".option seed=[dict get $corner seed]\n"
+    }
+    return $text
+}
+
+# Write the matched devices for the mismatch deck
+proc ::hand::finger_deck {params} {
+    set text "* devices of design/params.tcl for tt_mm\n"
+    foreach {name count width length drawn} {
+        m0 m0_nf m0_w m0_l 1 cascode cas_nf cas_w cas_l 1 m6 m6_nf m6_w m6_l 1
+        m3 m3_m m3_w m3_l 0 m2 m2_m m2_w m2_l 0
+    } {
+        set fingers [dict get $params $count]
+        if {$fingers < 1 || $fingers != int($fingers)} {
+            error "params: $count is not a whole count: $fingers"
+        }
+        set fingers [expr {int($fingers)}]
+        set subckt [expr {$drawn ? "${name}_fingers" : "${name}_units"}]
+        append text ".subckt $subckt d g s\n"
+
+        # Draw the cell's fingers apart, as laid out. The bias units take the kit's
+        # mult, which scales the draw as that many units, to keep the deck small.
+        if {$drawn} {
+            for {set k 1} {$k <= $fingers} {incr k} {
+                append text "xf$k d g s 0 sky130_fd_pr__nfet_01v8 w=\{$width\} l=\{$length\}\n"
+            }
+        } else {
+            append text "xf1 d g s 0 sky130_fd_pr__nfet_01v8 w=\{$width\} l=\{$length\} m=$fingers mult=$fingers\n"
+        }
+        append text ".ends $subckt\n"
+    }
+    return $text
+}
+
+proc ::hand::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc ::hand::prepare_run {folder name corner params} {
+    file mkdir $folder
+    foreach old [glob -nocomplain -directory $folder *.dat *.out] { file delete $old }
+    write_file [file join $folder .spiceinit] \
+        "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    write_file [file join $folder corner.inc] [corner_header $name $corner]
+    write_file [file join $folder params.inc] [spice_params $params]
+    write_file [file join $folder fingers.inc] [finger_deck $params]
+}
+
+# Run decks two at a time, keeping ngspice output beside them
+proc ::hand::run_decks {jobs} {
+    global env
+    set env(OMP_NUM_THREADS) 1
+    set running {}
+    set pending $jobs
+    while {[llength $pending] || [llength $running]} {
+        while {[llength $running] < 2 && [llength $pending]} {
+            set pending [lassign $pending job]
+            lassign $job folder deck
+            set here [pwd]
+            cd $folder
+            set code [catch {open |[list ngspice -b $deck 2>@1] r} channel]
+            cd $here
+            if {$code} { error "ngspice can't start in $folder: $channel" }
+            lappend running [list $channel $folder]
+        }
+        set running [lassign $running first]
+        lassign $first channel folder
+        set output [read $channel]
+        write_file [file join $folder ngspice.out] $output
+        if {[catch {close $channel} message]} {
+            error "ngspice failed in $folder: [string range $message 0 300]"
+        }
+    }
+}
+
+# Read named values printed by ngspice
+proc ::hand::parse_values {file names} {
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    set values {}
+    foreach name $names {
+        set pattern "^[string map {. \\. ( \\( ) \\) # \\#} $name] = (\\S+)\\s*$"
+        if {![regexp -line -- $pattern $text -> raw]} {
+            error "[file tail $file]: no value for $name"
+        }
+        if {![number $raw]} {
+            error "[file tail $file]: garbled value for $name: $raw"
+        }
+        dict set values $name [expr {double($raw)}]
+    }
+    return $values
+}
+
+# Read every value whose name matches, exactly count of them
+proc ::hand::parse_matching {file pattern count} {
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    set values {}
+    foreach {line raw} [regexp -all -inline -line -- "^$pattern = (\\S+)\\s*$" $text] {
+        if {![number $raw]} {
+            error "[file tail $file]: garbled value in: $line"
+        }
+        lappend values [expr {double($raw)}]
+    }
+    if {[llength $values] != $count} {
+        error "[file tail $file]: [llength $values] values match $pattern, $count expected"
+    }
+    return $values
+}
+
+# Read a sweep table written by wrdata
+proc ::hand::parse_table {file columns} {
+    set channel [open $file r]
+    set rows [split [string trim [read $channel]] \n]
+    close $channel
+    set header [lindex $rows 0]
+    set rows [lrange $rows 1 end]
+    if {[llength $rows] < 10} { error "[file tail $file]: only [llength $rows] rows" }
+    foreach name $columns {
+        if {[lsearch -exact $header $name] < 0} {
+            error "[file tail $file]: no column $name"
+        }
+    }
+    set width [llength $header]
+    set table {}
+    foreach name $header { dict set table $name {} }
+    set previous {}
+    foreach row $rows {
+        if {[llength $row] != $width} {
+            error "[file tail $file]: row of [llength $row] values, $width expected: $row"
+        }
+        foreach name $header raw $row {
+            if {![number $raw]} { error "[file tail $file]: garbled value $raw in column $name" }
+            dict lappend table $name [expr {double($raw)}]
+        }
+        set sweep [lindex $row 0]
+        if {$previous ne {} && $sweep <= $previous} {
+            error "[file tail $file]: sweep not increasing at $sweep"
+        }
+        set previous $sweep
+    }
+    dict set table h [dict get $table [lindex $header 0]]
+    return $table
+}
+
+# Interpolate ys at x
+proc ::hand::at {xs ys x} {
+    set count [llength $xs]
+    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
+        error "interpolation at $x outside [lindex $xs 0] .. [lindex $xs end]"
+    }
+    for {set k 1} {$k < $count} {incr k} {
+        set x1 [lindex $xs $k]
+        if {$x <= $x1} {
+            set x0 [lindex $xs [expr {$k - 1}]]
+            set y0 [lindex $ys [expr {$k - 1}]]
+            set y1 [lindex $ys $k]
+            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+    }
+    return [lindex $ys end]
+}
+
+# Find the first x from start where ys crosses level, {} when none
+proc ::hand::crossing {xs ys level {start -1e99}} {
+    set previous {}
+    foreach x $xs y $ys {
+        if {$x < $start} continue
+        if {$previous ne {}} {
+            lassign $previous x0 y0
+            if {($y0 - $level) * ($y - $level) <= 0 && $y != $y0} {
+                return [expr {$x0 + ($level - $y0) * ($x - $x0) / ($y - $y0)}]
+            }
+        }
+        set previous [list $x $y]
+    }
+    return {}
+}
+
+proc ::hand::where {xs ys level} {
+    set x [crossing $xs $ys $level]
+    if {$x eq {}} { error "no crossing of $level" }
+    return $x
+}
+
+# Pick the largest magnitude with xs in first .. last
+proc ::hand::worst_in {xs values first last} {
+    set worst {}
+    foreach x $xs value $values {
+        if {$x < $first || $x > $last} continue
+        if {$worst eq {} || abs($value) > $worst} { set worst [expr {abs($value)}] }
+    }
+    if {$worst eq {}} { error "no sweep point in $first .. $last" }
+    return $worst
+}
+
+# Multiply two lists
+proc ::hand::times {first second} {
+    return [lmap a $first b $second { expr {$a * $b} }]
+}
+
+# Stretch a {low high} pair to hold value
+proc ::hand::widen {range value} {
+    lassign $range low high
+    return [list [expr {min($low, $value)}] [expr {max($high, $value)}]]
+}
+
+proc ::hand::column {table name} {
+    return [dict get $table $name]
+}
+
+# Fit the square law of one M0 finger to two diode points
+proc ::hand::square_law {current_a vgs_a current_b vgs_b} {
+    set root_a [expr {sqrt($current_a)}]
+    set root_b [expr {sqrt($current_b)}]
+    set slope [expr {($root_b - $root_a) / ($vgs_b - $vgs_a)}]
+    set threshold [expr {$vgs_a - $root_a / $slope}]
+    return [list $threshold [expr {2.0 * $slope * $slope}]]
+}
+
+# Apply the square law to M0, beta of one finger
+proc ::hand::m0_current {threshold beta fingers vgs} {
+    return [expr {0.5 * $beta * $fingers * ($vgs - $threshold) ** 2}]
+}
+
+# Fit a 1 um triode switch to two gate voltages
+proc ::hand::triode_law {conductance_a gate_a conductance_b gate_b source drain_step} {
+    set slope [expr {($conductance_a - $conductance_b) / ($gate_a - $gate_b)}]
+    set threshold [expr {$gate_a - $source - $drain_step / 2.0 - $conductance_a / $slope}]
+    return [list $threshold $slope]
+}
+
+proc ::hand::switch_resistance {threshold slope_per_um width vgs} {
+    return [expr {1.0 / ($slope_per_um * $width * ($vgs - $threshold))}]
+}
+
+# Measure the window margin, negative when the needed range leaves it
+proc ::hand::window_margin {window_low window_high needed_low needed_high} {
+    set low [expr {$needed_low - $window_low}]
+    set high [expr {$window_high - $needed_high}]
+    return [expr {min($low, $high)}]
+}
+
+# Convert gm1 times leakage into droop in % of I0
+proc ::hand::droop_rate {gm_leak time hold_cap current} {
+    return [expr {100.0 * abs($gm_leak) * $time / $hold_cap / $current}]
+}
+
+# Take the spread of a list
+proc ::hand::sigma {values} {
+    return [::math::statistics::stdev $values]
+}
+
+proc ::hand::mean {values} {
+    return [::math::statistics::mean $values]
+}
+
+# Turn a drain voltage step into a relative current error
+proc ::hand::drain_error {gds current drain reference} {
+    return [expr {$gds * ($drain - $reference) / $current}]
+}
+
+# Turn the source wiring drop at I0 into a relative current error
+proc ::hand::wiring_error {gm current resistance cell_current} {
+    return [expr {-$gm * $resistance * $cell_current / $current}]
+}
+
+# Estimate the worst node 3 step over the samples of one bench run
+proc ::hand::node_budget {systematic common per_source common_sigmas source_sigmas} {
+    return [expr {abs($systematic) + $common_sigmas * $common + $source_sigmas * $per_source}]
+}
+
+# Swing X up and down against the next H, from the far end of the cells' H
+proc ::hand::kick_swing {first last drift supply} {
+    set up [expr {min($supply, $last + $drift) - $first}]
+    set down [expr {$last - max(0.0, $first - $drift)}]
+    return [list $up $down]
+}
+
+# Find how long X rests on a rail after drifting distance at current into cap
+proc ::hand::rail_time {current time cap distance} {
+    return [expr {max(0.0, $time - $cap * $distance / $current)}]
+}
+
+# Interpolate leakage magnitude on a log scale between offsets of X from H
+proc ::hand::leak_at {offsets leaks offset} {
+    set magnitudes [lmap leak $leaks { expr {log(max(abs($leak), 1e-18))} }]
+    return [expr {exp([at $offsets $magnitudes $offset])}]
+}
+
+# Integrate the leakage while X ramps from start at slope, held at limit
+proc ::hand::ramp_charge {offsets leaks start slope time limit {steps 400}} {
+    set charge 0.0
+    set step [expr {$time / $steps}]
+    set previous {}
+    for {set k 0} {$k <= $steps} {incr k} {
+        set offset [expr {$start + $slope * $k * $step}]
+        set offset [expr {$slope >= 0 ? min($offset, $limit) : max($offset, $limit)}]
+        set leak [leak_at $offsets $leaks $offset]
+        if {$previous ne {}} { set charge [expr {$charge + 0.5 * ($leak + $previous) * $step}] }
+        set previous $leak
+    }
+    return $charge
+}
+
+# Sum one hold's leakage onto H: X rests at the cells' far ends and drifts each slot
+proc ::hand::round_charge {offsets leaks first last hold current cap alone count span} {
+    set rest [::tcl::mathfunc::max {*}[lmap offset [list [expr {$first - $hold}] 0.0 [expr {$last - $hold}]] {
+        leak_at $offsets $leaks $offset
+    }]]
+    set top [lindex $offsets end]
+    set bottom [lindex $offsets 0]
+    set rising [ramp_charge $offsets $leaks [expr {$last - $hold}] [expr {$current / $cap}] $alone $top]
+    set falling [ramp_charge $offsets $leaks [expr {$first - $hold}] [expr {-$current / $cap}] $alone $bottom]
+    return [expr {$rest * ($span - $count * $alone) + $count * max($rising, $falling)}]
+}

@@ -73,6 +73,14 @@ test leaf-subcommand {an unknown subcommand is named} -body {
     failure none {suwik::leaf place good_leaf}
 } -match glob -result {1 {suwik::leaf: place: unknown subcommand*} {}}
 
+test leaf-garbled {a .mag without Magic's header is named as not a layout} -body {
+    failure none {suwik::leaf load garbled_leaf -dir $cases}
+} -match glob -result {1 {suwik::leaf: garbled_leaf: */garbled_leaf.mag is not a Magic layout*} {}}
+
+test leaf-wrong-tech {a .mag drawn in another technology fails} -constraints magic -body {
+    failure none {suwik::leaf load nokit_leaf -dir $cases}
+} -match glob -result {1 {suwik::leaf: nokit_leaf: */nokit_leaf.mag is drawn in nokit, not in sky130A} {}}
+
 test leaf-good {a leaf whose ports agree loads and returns its name} -constraints magic -body {
     list [suwik::leaf load good_leaf -dir $cases] [cellname list self]
 } -result {good_leaf good_leaf}

@@ -51,6 +51,26 @@ proc ::suwik::subckt_ports {command path name} {
     fail $command $name "no .subckt $name line in $path"
 }
 
+# refuse a .mag without Magic's header, which Magic would load as an empty cell
+proc ::suwik::check_mag {command name path} {
+    set handle [open $path r]
+    set first [gets $handle]
+    set second [gets $handle]
+    close $handle
+    if {$first ne "magic"} {
+        fail $command $name "$path is not a Magic layout: its first line is not \"magic\""
+    }
+    if {![regexp {^tech (\S+)$} $second -> tech]} {
+        fail $command $name "$path is not a Magic layout: its second line names no technology"
+    }
+    if {[info commands ::magic::tech] ne ""} {
+        set current [::magic::tech name]
+        if {$tech ne $current} {
+            fail $command $name "$path is drawn in $tech, not in $current"
+        }
+    }
+}
+
 # list the labels and port labels of the edit cell
 proc ::suwik::cell_labels {} {
     select top cell
@@ -86,6 +106,7 @@ proc ::suwik::leaf_load {args} {
         }
     }
     set expected [subckt_ports leaf $netlist $name]
+    check_mag leaf $name $layout
     require_magic leaf
 
     # load the layout

@@ -7,7 +7,7 @@ with the step of the plan's order of work that covers each. A second review
 read the plan and the specification and raised three cases (S1 to S3). The
 changes that this step made to the plan were then reviewed once more, by a
 reviewer who had only the requirements, the plan and the changes, with small
-ngspice decks on the kit's models (F1 to F6). The later rows (D1 to D4) come
+ngspice decks on the kit's models (F1 to F6). The last rows (D1 to D6) come
 from this step's own hand analysis and benches.
 
 The steps are those of the plan's order of work: step 1 is this one (the
@@ -133,11 +133,10 @@ Second review
      - high
      - No gap: with SAMPLE low, CAL[k] falls and CAL[k+1] rises on one
        edge, and D[15] takes the new cell's data on it.
-     - ``handover`` bench. With a 20 ns gap it gives 160.7 LSB ns and a
-       25.3 LSB peak, with one edge 1.7 LSB ns (``signoff sim
-       signoff/dac8.toml handover --schematic --corner tt``, with and
-       without ``--at gap=20n``, before the M1 resize). calcycle reports
-       the output across the edge (step 2).
+     - ``handover`` bench at tt on the schematic: 169.1 LSB ns with a 20 ns
+       gap (``signoff sim signoff/dac8.toml handover --schematic --corner
+       tt --at gap=20n``) against 9.8 LSB ns with one edge (step 1).
+       calcycle reports the output across the edge (step 2).
    * - S2
      - The matched bench releases SAMPLE in one cell only, so charge
        injection that block routing adds to some H nodes is not seen.
@@ -150,11 +149,12 @@ Second review
    * - S3
      - By the plan's own run times CI cannot end within 60 minutes.
      - medium
-     - Open. The kit's model load measured 5.6 s of CPU on an idle
-       machine. ``cellcal`` costs about 12 s a run on the schematic and
-       about 53 s on the extracted cell with wire resistance, so the
-       extracted block will be far over the plan's 15 s. signoff loads the
-       kit's whole model section, which the project does not choose.
+     - Open. Through signoff's header the kit's models load in 0.2 s of
+       CPU, against 5.5 s through ``.lib`` of the combined library, so the
+       load is not what costs. The transient is: ``cellcal`` takes 8.4 s a
+       run on the schematic and 110 s on the extracted cell with wire
+       resistance, so the extracted block will be far over the plan's 15 s
+       a run. Listed in ``signoff/pending``.
      - The budget table measured in the first block step (step 5).
 
 Review of this step's changes
@@ -179,10 +179,11 @@ that pulses CAL and SAMPLE for every source in turn (C3).
        for a cell 4.5 % weak, and no pfet reference into X has room left
        under 1.62 V. A simple mirror leaves 42 % of the mismatch.
      - high
-     - M1 becomes 0.42/2. In ``cellcal`` at ss H now spans 0.62 to 1.00 V
-       for M0 at -4.5 % to +4.5 %. M2 and M3 units become 8/1 to keep M2
-       saturated at the lower H. The reference into X needs output
-       resistance and room under VDD, which the bias of step 2 must give.
+     - M1 becomes 0.42/2, and M2 and M3 become units of 8/8. In
+       ``cellcal`` on the extracted cell at ss, H now spans 0.72 to 0.98 V
+       for M0 moved by -3.4 % to +3.4 % of I0. The reference into X needs
+       output resistance and room under VDD, which the bias of step 2 must
+       give.
      - ``cellcal`` H at both ends, ``hand/report.txt`` (step 1). The matched
        bench at ss (step 2).
    * - F2
@@ -271,3 +272,18 @@ This step's own findings
        measured while the cell calibrated, so the bench judges the cell and
        not its testbench reference.
      - The calbias cell and the matched bench (step 2).
+   * - D5
+     - After M1's resize the hand analysis found S4's on-resistance times
+       gm1 at 0.278 at ss 125 C (39.5 kOhm near H = 0.75 V, where neither
+       half of the gate conducts well), over its bound of 0.25.
+     - medium
+     - S4 is twice as wide, nfet 0.84/0.15 and pfet 2/0.15, which gives
+       0.124. Droop at Ch rises to 0.014 % of I0.
+     - ``hand/report.txt`` (step 1).
+   * - D6
+     - The larger cascodes of D2 raise the output error at a slot edge from
+       1.7 to 9.8 LSB ns at tt on the schematic.
+     - low
+     - Not fixed; node_voltage needs the cascodes. Listed in
+       ``signoff/pending`` with F4.
+     - ``handover`` (step 1), the settling bench (step 6).

@@ -3,7 +3,7 @@ tech sky130A
 magscale 1 2
 timestamp 1
 << nwell >>
-rect 568 1400 2988 1806
+rect 568 1400 3380 1806
 << nmos >>
 rect 814 1246 844 1330
 rect 994 1246 1024 1330
@@ -14,6 +14,7 @@ rect 1914 1246 1944 1330
 rect 2094 1246 2124 1330
 rect 2274 1246 2304 1330
 rect 2629 1246 2659 1330
+rect 2809 1246 2839 1330
 rect 178 150 208 550
 rect 404 150 704 950
 rect 762 150 1062 950
@@ -33,7 +34,8 @@ rect 1634 1449 1664 1617
 rect 1914 1449 1944 1617
 rect 2094 1449 2124 1617
 rect 2274 1449 2304 1617
-rect 2809 1449 2839 1649
+rect 2989 1449 3019 1649
+rect 3169 1449 3199 1649
 << ndiff >>
 rect 664 1318 814 1330
 rect 664 1258 722 1318
@@ -76,10 +78,14 @@ rect 2525 1318 2629 1330
 rect 2525 1258 2537 1318
 rect 2571 1258 2629 1318
 rect 2525 1246 2629 1258
-rect 2659 1318 2763 1330
+rect 2659 1318 2809 1330
 rect 2659 1258 2717 1318
-rect 2751 1258 2763 1318
-rect 2659 1246 2763 1258
+rect 2751 1258 2809 1318
+rect 2659 1246 2809 1258
+rect 2839 1318 2943 1330
+rect 2839 1258 2897 1318
+rect 2931 1258 2943 1318
+rect 2839 1246 2943 1258
 rect 3560 1054 3644 1066
 rect 3560 1020 3585 1054
 rect 3619 1020 3644 1054
@@ -149,7 +155,6 @@ rect 3619 562 3644 596
 rect 3560 550 3644 562
 rect 3422 150 3480 162
 << pdiff >>
-rect 2705 1637 2809 1649
 rect 664 1605 814 1617
 rect 664 1461 722 1605
 rect 756 1461 814 1605
@@ -184,13 +189,18 @@ rect 2304 1605 2454 1617
 rect 2304 1461 2362 1605
 rect 2396 1461 2454 1605
 rect 2304 1449 2454 1461
-rect 2705 1461 2717 1637
-rect 2751 1461 2809 1637
-rect 2705 1449 2809 1461
-rect 2839 1637 2943 1649
-rect 2839 1461 2897 1637
-rect 2931 1461 2943 1637
-rect 2839 1449 2943 1461
+rect 2885 1570 2989 1649
+rect 2885 1461 2897 1570
+rect 2931 1461 2989 1570
+rect 2885 1449 2989 1461
+rect 3019 1637 3169 1649
+rect 3019 1461 3077 1637
+rect 3111 1461 3169 1637
+rect 3019 1449 3169 1461
+rect 3199 1570 3303 1649
+rect 3199 1461 3257 1570
+rect 3291 1461 3303 1570
+rect 3199 1449 3303 1461
 << ndiffc >>
 rect 722 1258 756 1318
 rect 902 1258 936 1318
@@ -203,6 +213,7 @@ rect 2182 1258 2216 1318
 rect 2362 1258 2396 1318
 rect 2537 1258 2571 1318
 rect 2717 1258 2751 1318
+rect 2897 1258 2931 1318
 rect 3585 1020 3619 1054
 rect 132 162 166 538
 rect 220 162 254 538
@@ -229,8 +240,9 @@ rect 1772 1461 1806 1605
 rect 2002 1461 2036 1605
 rect 2182 1461 2216 1605
 rect 2362 1461 2396 1605
-rect 2717 1461 2751 1637
-rect 2897 1461 2931 1637
+rect 2897 1461 2931 1570
+rect 3077 1461 3111 1637
+rect 3257 1461 3291 1570
 << psubdiff >>
 rect 30 1175 3766 1190
 rect 30 1141 60 1175
@@ -241,17 +253,18 @@ rect 30 35 60 69
 rect 3736 35 3766 69
 rect 30 26 3766 35
 << nsubdiff >>
-rect 604 1757 2952 1770
+rect 604 1757 3344 1770
 rect 604 1723 634 1757
-rect 2922 1723 2952 1757
-rect 604 1710 2952 1723
+rect 3314 1723 3344 1757
+rect 604 1710 3344 1723
 << psubdiffcont >>
 rect 60 1141 3736 1175
 rect 60 35 3736 69
 << nsubdiffcont >>
-rect 634 1723 2922 1757
+rect 634 1723 3314 1757
 << poly >>
-rect 2809 1649 2839 1675
+rect 2989 1649 3019 1675
+rect 3169 1649 3199 1675
 rect 814 1617 844 1643
 rect 994 1617 1024 1643
 rect 1174 1617 1204 1643
@@ -268,7 +281,7 @@ rect 1634 1418 1664 1449
 rect 1914 1418 1944 1449
 rect 2094 1418 2124 1449
 rect 2274 1418 2304 1449
-rect 2809 1418 2839 1449
+rect 2989 1418 3019 1449
 rect 802 1402 856 1418
 rect 802 1368 812 1402
 rect 846 1368 856 1402
@@ -303,12 +316,15 @@ rect 2306 1368 2316 1402
 rect 2262 1352 2316 1368
 rect 2617 1402 2671 1418
 rect 2617 1368 2627 1402
-rect 2661 1368 2671 1402
-rect 2617 1352 2671 1368
-rect 2797 1402 2851 1418
-rect 2797 1368 2807 1402
-rect 2841 1368 2851 1402
-rect 2797 1352 2851 1368
+rect 2661 1382 2671 1402
+rect 2977 1402 3031 1418
+rect 2661 1368 2839 1382
+rect 2617 1352 2839 1368
+rect 2977 1368 2987 1402
+rect 3021 1382 3031 1402
+rect 3169 1382 3199 1449
+rect 3021 1368 3199 1382
+rect 2977 1352 3199 1368
 rect 814 1330 844 1352
 rect 994 1330 1024 1352
 rect 1174 1330 1204 1352
@@ -318,6 +334,7 @@ rect 1914 1330 1944 1352
 rect 2094 1330 2124 1352
 rect 2274 1330 2304 1352
 rect 2629 1330 2659 1352
+rect 2809 1330 2839 1352
 rect 814 1220 844 1246
 rect 994 1220 1024 1246
 rect 1174 1220 1204 1246
@@ -327,6 +344,7 @@ rect 1914 1220 1944 1246
 rect 2094 1220 2124 1246
 rect 2274 1220 2304 1246
 rect 2629 1220 2659 1246
+rect 2809 1220 2839 1246
 rect 404 1022 1062 1038
 rect 404 988 716 1022
 rect 750 988 1062 1022
@@ -384,7 +402,7 @@ rect 1912 1368 1946 1402
 rect 2092 1368 2126 1402
 rect 2272 1368 2306 1402
 rect 2627 1368 2661 1402
-rect 2807 1368 2841 1402
+rect 2987 1368 3021 1402
 rect 716 988 750 1022
 rect 2022 988 2056 1022
 rect 2747 988 2781 1022
@@ -394,7 +412,7 @@ rect 1482 588 1516 622
 rect 3682 791 3716 825
 << locali >>
 rect 618 1723 634 1757
-rect 2922 1723 2938 1757
+rect 3314 1723 3330 1757
 rect 722 1605 756 1621
 rect 722 1318 756 1461
 rect 902 1605 936 1723
@@ -449,12 +467,18 @@ rect 2362 1318 2396 1368
 rect 2362 1242 2396 1258
 rect 2537 1318 2571 1334
 rect 2537 1242 2571 1258
-rect 2717 1318 2751 1461
-rect 2897 1637 2931 1653
-rect 2897 1445 2931 1461
-rect 2791 1368 2807 1402
-rect 2841 1368 2857 1402
+rect 2717 1318 2751 1609
+rect 3077 1643 3111 1653
 rect 2717 1242 2751 1258
+rect 2897 1570 2931 1586
+rect 2897 1318 2931 1461
+rect 3077 1445 3111 1461
+rect 3257 1570 3291 1586
+rect 2971 1368 2987 1402
+rect 3021 1368 3037 1402
+rect 2897 1242 2931 1258
+rect 3257 1305 3291 1461
+rect 3257 1254 3291 1271
 rect 44 1141 60 1175
 rect 3736 1141 3752 1175
 rect 700 988 716 1022
@@ -509,12 +533,11 @@ rect 3569 69 3635 562
 rect 44 35 60 69
 rect 3736 35 3752 69
 << viali >>
-rect 634 1723 2922 1757
+rect 634 1723 3314 1757
 rect 1256 1503 1290 1537
 rect 1368 1503 1402 1537
 rect 2002 1533 2036 1567
-rect 2717 1637 2751 1643
-rect 2717 1609 2751 1637
+rect 2717 1609 2751 1643
 rect 812 1368 846 1402
 rect 992 1368 1026 1402
 rect 1172 1368 1206 1402
@@ -528,8 +551,11 @@ rect 1082 1271 1116 1305
 rect 1542 1271 1576 1305
 rect 1828 1271 1862 1305
 rect 2537 1271 2571 1305
-rect 2897 1503 2931 1537
-rect 2807 1368 2841 1402
+rect 3077 1637 3111 1643
+rect 3077 1609 3111 1637
+rect 2987 1368 3021 1402
+rect 2897 1271 2931 1305
+rect 3257 1271 3291 1305
 rect 60 1141 3736 1175
 rect 716 988 750 1022
 rect 2022 988 2056 1022
@@ -559,17 +585,11 @@ rect 60 35 3736 69
 << metal1 >>
 rect 0 1757 3796 1806
 rect 0 1723 634 1757
-rect 2922 1723 3796 1757
+rect 3314 1723 3796 1757
 rect 0 1710 3796 1723
-rect 3673 1655 3725 1658
-rect 2711 1652 3725 1655
-rect 2711 1643 3673 1652
-rect 2711 1609 2717 1643
-rect 2751 1609 3673 1643
+rect 2708 1652 2760 1658
 rect 803 1596 855 1602
 rect 1623 1596 1675 1602
-rect 2711 1600 3673 1609
-rect 2711 1597 3725 1600
 rect 803 1402 855 1544
 rect 1250 1537 1296 1549
 rect 1250 1503 1256 1537
@@ -579,7 +599,11 @@ rect 1362 1537 1408 1549
 rect 1362 1503 1368 1537
 rect 1402 1503 1408 1537
 rect 1362 1491 1408 1503
-rect 3673 1594 3725 1597
+rect 2708 1594 2760 1600
+rect 3068 1652 3120 1658
+rect 3068 1594 3120 1600
+rect 3673 1652 3725 1658
+rect 3673 1594 3725 1600
 rect 1996 1567 2042 1579
 rect 803 1368 812 1402
 rect 846 1368 855 1402
@@ -606,7 +630,7 @@ rect 1623 1368 1632 1402
 rect 1666 1368 1675 1402
 rect 1623 1353 1675 1368
 rect 1828 1533 2002 1567
-rect 2036 1533 2841 1567
+rect 2036 1533 2306 1567
 rect 1828 1317 1862 1533
 rect 1996 1521 2042 1533
 rect 2083 1496 2135 1502
@@ -614,22 +638,14 @@ rect 1903 1411 1955 1417
 rect 1903 1353 1955 1359
 rect 2083 1402 2135 1444
 rect 2272 1414 2306 1533
-rect 2807 1414 2841 1533
-rect 2891 1537 2937 1549
-rect 2891 1503 2897 1537
-rect 2931 1503 2937 1537
-rect 2891 1491 2937 1503
 rect 2083 1368 2092 1402
 rect 2126 1368 2135 1402
 rect 2083 1353 2135 1368
-rect 2266 1402 2312 1414
+rect 2266 1402 3027 1414
 rect 2266 1368 2272 1402
-rect 2306 1368 2312 1402
-rect 2266 1356 2312 1368
-rect 2801 1402 2847 1414
-rect 2801 1368 2807 1402
-rect 2841 1368 2847 1402
-rect 2801 1356 2847 1368
+rect 2306 1368 2987 1402
+rect 3021 1368 3027 1402
+rect 2266 1356 3027 1368
 rect 1473 1305 1582 1317
 rect 1116 1294 1299 1300
 rect 1116 1271 1247 1294
@@ -646,10 +662,15 @@ rect 1822 1271 1828 1305
 rect 1862 1271 1868 1305
 rect 1822 1259 1868 1271
 rect 2531 1305 2577 1317
-rect 2897 1305 2931 1491
+rect 2891 1305 2937 1317
+rect 3251 1305 3297 1317
 rect 2531 1271 2537 1305
-rect 2571 1271 3796 1305
+rect 2571 1271 2897 1305
+rect 2931 1271 3257 1305
+rect 3291 1271 3796 1305
 rect 2531 1259 2577 1271
+rect 2891 1259 2937 1271
+rect 3251 1259 3297 1271
 rect 1473 1236 1582 1242
 rect 0 1175 3796 1206
 rect 0 1141 60 1175
@@ -747,9 +768,19 @@ rect 0 35 60 69
 rect 3736 35 3796 69
 rect 0 0 3796 35
 << via1 >>
+rect 2708 1643 2760 1652
+rect 2708 1609 2717 1643
+rect 2717 1609 2751 1643
+rect 2751 1609 2760 1643
 rect 803 1544 855 1596
-rect 3673 1600 3725 1652
 rect 1623 1544 1675 1596
+rect 2708 1600 2760 1609
+rect 3068 1643 3120 1652
+rect 3068 1609 3077 1643
+rect 3077 1609 3111 1643
+rect 3111 1609 3120 1643
+rect 3068 1600 3120 1609
+rect 3673 1600 3725 1652
 rect 1163 1402 1215 1411
 rect 1163 1368 1172 1402
 rect 1172 1368 1206 1402
@@ -812,12 +843,18 @@ rect 3682 791 3716 825
 rect 3716 791 3725 825
 rect 3673 782 3725 791
 << metal2 >>
-rect 3673 1652 3725 1658
+rect 2708 1652 2760 1658
 rect 803 1596 855 1602
 rect 0 1550 803 1590
 rect 1623 1596 1675 1602
 rect 855 1550 1623 1590
 rect 803 1538 855 1544
+rect 3068 1652 3120 1658
+rect 2760 1606 3068 1646
+rect 2708 1594 2760 1600
+rect 3673 1652 3725 1658
+rect 3120 1606 3673 1646
+rect 3068 1594 3120 1600
 rect 3673 1594 3725 1600
 rect 1623 1538 1675 1544
 rect 2083 1496 2135 1502

@@ -65,7 +65,7 @@ drc off
 load unitcell_msb_drawing -silent
 
 # Draw wells and rails
-rect nwell 2.84 7.00 14.94 9.03
+rect nwell 2.84 7.00 16.90 9.03
 
 rect psd 0.15 0.13 18.83 0.42
 rect locali 0.22 0.175 18.76 0.345
@@ -79,11 +79,11 @@ rect psc 0.30 5.705 18.68 5.875
 rect metal1 0.00 5.55 18.98 6.03
 rect mcon 0.30 5.705 18.68 5.875
 
-rect nsd 3.02 8.55 14.76 8.85
-rect locali 3.09 8.615 14.69 8.785
-rect nsc 3.17 8.615 14.61 8.785
+rect nsd 3.02 8.55 16.72 8.85
+rect locali 3.09 8.615 16.65 8.785
+rect nsc 3.17 8.615 16.57 8.785
 rect metal1 0.00 8.55 18.98 9.03
-rect mcon 3.17 8.615 14.61 8.785
+rect mcon 3.17 8.615 16.57 8.785
 
 # Tie the VSS strap to the rail at both sides
 rect metal1 0.00 0.00 0.20 6.03
@@ -152,20 +152,25 @@ gate_pad 18.495 4.04
 # Draw the driver nfets
 rect ndiff 3.32 6.23 8.81 6.65
 rect ndiff 9.08 6.23 12.27 6.65
-rect ndiff 12.625 6.23 13.815 6.65
-foreach x {3.695 4.595 5.495 6.645 7.795 8.665 9.225 10.995 11.895 12.77 13.67} {
+rect ndiff 12.625 6.23 14.715 6.65
+foreach x {3.695 4.595 5.495 6.645 7.795 8.665 9.225 10.995 11.895 12.77 13.67 14.57} {
     column ndc $x 6.29 6.59
 }
 
 # Draw the driver pfets, the wider S4P last
+# S4P is shifted right of S4N, so that the gate pads of both halves fit in the one
+# row between the diffusions and the two share an X column.
 rect pdiff 3.32 7.245 6.51 8.085
 rect pdiff 6.78 7.245 12.27 8.085
-rect pdiff 13.525 7.245 14.715 8.245
+rect pdiff 14.425 7.245 16.515 8.245
 foreach x {3.695 4.595 6.365 6.925 8.945 10.095 10.995 11.895} {
     column pdc $x 7.305 8.025
 }
-foreach x {13.67 14.57} {
-    column pdc $x 7.305 8.185
+
+# Stop the S4P X columns short of the H wire above them
+column pdc 15.47 7.305 8.185
+foreach x {14.57 16.37} {
+    column pdc $x 7.305 7.85
 }
 
 # Draw the driver gates with their pads between the rows
@@ -173,10 +178,16 @@ foreach x {4.145 5.045 5.945 7.345 8.245 9.645 10.545 11.445} {
     rect poly [expr {$x - 0.075}] 6.10 [expr {$x + 0.075}] 8.215
     gate_pad $x 6.925
 }
+
+# Draw both S4 halves as two fingers around the H column, each pair joined in poly
 rect poly 13.145 6.10 13.295 7.09
+rect poly 14.045 6.10 14.195 6.91
+rect poly 13.085 6.76 14.195 6.91
 gate_pad 13.22 6.925
-rect poly 14.045 6.76 14.195 8.375
-gate_pad 14.12 6.925
+rect poly 14.945 6.76 15.095 8.375
+rect poly 15.845 6.76 15.995 8.375
+rect poly 14.945 6.76 15.995 6.91
+gate_pad 15.02 6.925
 
 # Tie driver sources to the strap and the VDD rail
 foreach x {4.595 6.645 8.665 10.995} {
@@ -186,9 +197,11 @@ foreach x {4.595 8.945 10.995} {
     rect locali [expr {$x - 0.085}] 7.225 [expr {$x + 0.085}] 8.785
 }
 
-# Join nfet and pfet drains of DN, SN and H in li
+# Join nfet and pfet drains of DN and SN in li
 rect locali 3.61 6.21 3.78 8.105
 rect locali 11.81 6.21 11.98 8.105
+
+# Take the S4N H column up to the H wire
 rect locali 13.585 6.21 13.755 8.265
 
 # Route SN to the S4N gate in li
@@ -220,14 +233,15 @@ rect metal2 7.395 3.025 7.595 6.34
 via_stack 7.495 3.025
 
 # Route SP to the NAND output, the SN inverter and S4P
+# SP reaches S4P along the gate pad row rather than beside the H wire at the top.
 mcon_pad 9.225 6.44
 mcon_pad 10.095 7.75
 mcon_pad 11.445 6.925
-mcon_pad 14.12 6.925
+mcon_pad 15.02 6.925
 rect metal1 9.14 6.355 9.31 7.835
-rect metal1 9.14 7.665 14.205 7.835
+rect metal1 9.14 7.665 11.53 7.835
 rect metal1 11.36 6.78 11.53 7.835
-rect metal1 14.035 6.78 14.205 7.835
+rect metal1 11.33 6.78 15.135 7.07
 
 # Route D from the left edge
 rect metal2 0.00 7.75 8.375 7.95
@@ -251,15 +265,19 @@ foreach x {5.945 7.345 9.645} {
 rect metal2 0.865 3.025 1.065 6.925
 via_stack 0.965 3.025
 
-# Route X from both halves of S4 to the right edge
-mcon_pad 12.77 6.44
-mcon_pad 14.57 7.60
+# Route X from the outer S4 columns to the right edge
+rect locali 14.485 6.21 14.655 7.93
+rect locali 16.285 6.27 16.455 7.93
+foreach x {12.77 14.57 16.37} {
+    mcon_pad $x 6.44
+}
 rect metal1 12.655 6.355 18.98 6.525
-rect metal1 14.485 6.355 14.655 7.745
 
 # Route H from S4 to the M1 gate and the right edge
-mcon_pad 13.67 8.13
-rect metal1 13.555 7.985 18.625 8.275
+# H crosses S4P in metal2, which couples less to the X columns and SP gates below.
+via_stack 13.67 8.13
+via_stack 15.47 8.13
+rect metal2 13.67 8.03 18.495 8.23
 via_pad 18.495 8.13
 rect metal2 18.395 4.04 18.595 8.13
 via_stack 18.495 4.04

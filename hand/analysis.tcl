@@ -24,8 +24,6 @@ namespace eval ::hand {
     variable loop_ratio 0.25
     variable ref_headroom 0.3
     variable hold_time 20e-6
-    variable droop_limit 0.1
-    variable dv3_limit 10e-3
     variable node_corners {tt ss ff_cold}
     variable common_sigmas 2.2
     variable source_sigmas 2.5
@@ -34,9 +32,57 @@ namespace eval ::hand {
     variable settle_error 1e-4
     variable slots 16
     variable x_wiring 40e-15
-    variable spread_limit 0.25
     variable spread_share 0.5
     variable boltzmann 1.380649e-23
+}
+
+# Read one row's max and unit from the specification's limits file
+proc ::hand::spec_limit {path row} {
+    if {![file isfile $path]} {
+        error "no limits file $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    set found {}
+    foreach block [lrange [split [string map {"\[\[spec\]\]" \x01} $text] \x01] 1 end] {
+        set block [lindex [split [string map {"\[\[" \x02} $block] \x02] 0]
+        if {![regexp -line {^name\s*=\s*"([^"]*)"\s*$} $block -> name] || $name ne $row} {
+            continue
+        }
+        if {[llength $found]} {
+            error "row $row stands twice in $path"
+        }
+        if {![regexp -line {^max\s*=\s*(\S+)\s*$} $block -> max] || ![string is double -strict $max]} {
+            error "row $row in $path has no numeric max"
+        }
+        if {![regexp -line {^unit\s*=\s*"([^"]*)"\s*$} $block -> unit]} {
+            error "row $row in $path has no unit"
+        }
+        set found [list $max $unit]
+    }
+    if {![llength $found]} {
+        error "no row $row in $path"
+    }
+    return $found
+}
+
+# Take the limits that the analysis checks against from the specification
+proc ::hand::read_limits {path} {
+    variable droop_limit
+    variable dv3_limit
+    variable spread_limit
+    foreach {row unit} {droop % node_voltage mV cal_spread %} {
+        lassign [spec_limit $path $row] max found
+        if {$found ne $unit} {
+            error "row $row in $path is in $found, not $unit"
+        }
+        set limit($row) $max
+    }
+    set droop_limit $limit(droop)
+    set dv3_limit [expr {$limit(node_voltage) * 1e-3}]
+    set spread_limit $limit(cal_spread)
 }
 
 # Print and keep a report line

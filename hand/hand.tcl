@@ -532,6 +532,7 @@ proc ::hand::main {} {
     cd $root
     reset
     set params [read_params [file join design params.tcl]]
+    read_limits [file join signoff dac8.limits.toml]
     set build [file join build hand]
 
     set jobs {}

@@ -183,6 +183,38 @@ test hand-4.5 {leakage between two offsets follows a log scale} -body {
     format %.3g [::hand::leak_at {0.0 0.25 1.25} {1e-12 1e-12 1e-8} 0.75]
 } -result 1e-10
 
+# Read the limits from the specification
+
+test hand-5.1 {the project's limits file gives droop, node_voltage and cal_spread} -body {
+    ::hand::read_limits [file join signoff dac8.limits.toml]
+    list $::hand::droop_limit [format %.3g $::hand::dv3_limit] $::hand::spread_limit
+} -result {0.1 0.01 0.25}
+
+test hand-5.2 {a test file's rows are found whatever their order} -body {
+    list [::hand::spec_limit [file join $cases hand_limits_good.toml] droop] \
+        [::hand::spec_limit [file join $cases hand_limits_good.toml] cal_spread]
+} -result {{0.1 %} {0.25 %}}
+
+test hand-5.3 {a missing limits file stops the analysis} -body {
+    ::hand::spec_limit [file join $cases hand_limits_absent.toml] droop
+} -returnCodes error -match glob -result {no limits file *}
+
+test hand-5.4 {a missing row stops the analysis} -body {
+    ::hand::spec_limit [file join $cases hand_limits_missing.toml] droop
+} -returnCodes error -match glob -result {no row droop in *}
+
+test hand-5.5 {a max that is not a number stops the analysis} -body {
+    ::hand::spec_limit [file join $cases hand_limits_garbled.toml] droop
+} -returnCodes error -match glob -result {row droop in * has no numeric max}
+
+test hand-5.6 {a row given twice stops the analysis} -body {
+    ::hand::spec_limit [file join $cases hand_limits_twice.toml] droop
+} -returnCodes error -match glob -result {row droop stands twice in *}
+
+test hand-5.7 {a row in another unit stops the analysis} -body {
+    ::hand::read_limits [file join $cases hand_limits_unit.toml]
+} -returnCodes error -match glob -result {row node_voltage in * is in V, not mV}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed ? 1 : 0}]

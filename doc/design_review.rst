@@ -8,8 +8,9 @@ read the plan and the specification and raised three cases (S1 to S3). The
 changes that this step made to the plan were then reviewed once more, by a
 reviewer who had only the requirements, the plan and the changes, with small
 ngspice decks on the kit's models (F1 to F6). Those decks were scratch
-runs and are not kept, so their figures are quoted as the reviewer gave them. The last rows (D1 to D6) come
-from this step's own hand analysis and benches.
+runs and are not kept, so their figures are quoted as the reviewer gave
+them. The last rows (D1 to D6) come from this step's own hand analysis and
+benches.
 
 The steps are those of the plan's order of work: step 1 is this one (the
 hand analysis, the MSB tile and the repository), step 2 the block

@@ -3,7 +3,7 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: all tools test tcltest handtest hand signoff clean
+.PHONY: all tools test tcltest handtest pytest hand signoff clean
 
 GDS := build/gds/holdcap.gds build/gds/unitcell_msb.gds
 
@@ -22,13 +22,16 @@ $(GDS) &: design/dac8.tcl design/params.tcl $(wildcard tcl/suwik/*.tcl) $(wildca
 	@for file in $(GDS); do test -s $$file || { echo "missing $$file"; exit 1; }; done
 
 # tests, then the whole sign-off on what was just built
-test: all tcltest handtest hand signoff
+test: all tcltest handtest pytest hand signoff
 
 tcltest:
 	tests/run_tcltest.sh
 
 handtest:
 	tclsh tests/hand.test
+
+pytest:
+	python3 -m pytest -q -p no:cacheprovider tests
 
 hand:
 	tclsh hand/hand.tcl

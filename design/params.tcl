@@ -52,4 +52,46 @@ namespace eval ::params {
     variable m6_w 4.0
     variable m6_nf 2
     variable m6_l 1.5
+
+    # IREF input and its copies, in fingers equal to M0's
+    variable in_w 4.0
+    variable in_l 2.0
+    variable in_nf 2
+
+    # pfet mirror of the bias, units of I0/20; the legs are the input, X,
+    # XL, M6, M6L, M3 and the VBN copy, and those into X, XL and the VBN
+    # copy carry a low-threshold cascode on each unit
+    variable pm_w 6.0
+    variable pm_l 3.0
+    variable pc_w 4.0
+    variable pc_l 1.0
+    variable pm_units {in 20 x 20 xl 20 m6 20 m6l 5 m3 2 vbn 19}
+
+    # cascode gate, a low-threshold pfet diode at I0/2
+    variable vpc_w 4.0
+    variable vpc_l 1.5
+
+    # VREF, a low-threshold nfet diode taking the M3, M6 and M6L legs
+    variable vref_w 8.0
+    variable vref_l 2.0
+    variable vref_m 24
+
+    # LSB divider units and M6L, four units at I0/4 for the divider's gate
+    variable unit_w 4.0
+    variable unit_l 4.0
+    variable m6l_m 4
+
+    # LSB operating switch, equal to S1 and S2; steering pairs above the
+    # divider, one pair for each unit of the bit
+    variable op_w 2.0
+    variable op_l 0.15
+    variable pair_w 1.0
+    variable pair_l 0.15
+
+    # make-before-break delay of LPH, four inverters of this length
+    variable delay_l 1.0
+
+    # output loads, res_high_po
+    variable load_w 2.0
+    variable load_l 5.0
 }

@@ -1,9 +1,10 @@
 Design notes
 ============
 
-These notes cover the first step of dac8: the calibrated MSB unit cell, its
-hold capacitor, the hand analysis that sizes them, and the cell-level
-benches. Every figure names the run that made it. The hand analysis figures
+These notes cover the first two steps of dac8: the calibrated MSB unit cell,
+its hold capacitor, the hand analysis that sizes them and the cell-level
+benches, then the block schematic with its bias, LSB split and loads, and the
+matched bench that judges it. Every figure names the run that made it. The hand analysis figures
 come from ``tclsh hand/hand.tcl`` and stand in ``hand/report.txt``. The
 bench figures come from ``make test`` (its ``signoff run
 signoff/dac8.toml``, on the extracted cells) and from ``signoff sim
@@ -95,10 +96,12 @@ Hand analysis
      - -0.68 to -1.02 % of I0, of which 0.4 to 0.6 % is the cell's VSS wiring
    * - gm1 at 5 % of I0
      - 11.1 uS tt, 8.3 uS ss, 14.2 uS ff -40 C
+   * - VREF from the low-threshold diode
+     - 0.474 V tt, 0.439 V ss, 0.498 V ff -40 C
    * - trim window at ss 125 C
-     - 1.70 to 18.32 % of I0 (H 0.703 to 1.320 V), needed 3.19 to 8.70 %
+     - 1.54 to 9.44 % of I0 (H 0.692 to 1.015 V), needed 3.19 to 8.70 %
    * - trim window at ff -40 C
-     - 0.54 to 76.55 % of I0, needed 1.59 to 9.72 %
+     - 1.30 to 60.54 % of I0, needed 1.59 to 9.72 %
    * - S1 to S3 on-resistance
      - 615 Ohm tt, 1184 Ohm ss, 355 Ohm ff -40 C
    * - S4 on-resistance times gm1, worst over the cells' H
@@ -112,16 +115,31 @@ Hand analysis
    * - S4 charge injection
      - 0.03 to 0.06 % of I0 net, 0.10 % for the worst single side
    * - settling from the slot-edge kick
-     - at most 599 ns, inside the 1 us slot
+     - at most 617 ns, inside the 1 us slot
+   * - reference into X, output resistance over the cells' H
+     - 26 MOhm at ss, adding 0.0023 % of I0 to the spread
+   * - X and XL reference legs, difference
+     - sigma 0.47 %, so 4 sigma at a major carry is 0.29 LSB with the dumped unit
+   * - divider step 7 to 8, units 4/4
+     - 4 sigma 0.17 LSB
+   * - node_voltage of the LSB sources, expected worst of 40 samples
+     - 3.66 mV
+   * - loads, res_high_po 2 x 5 um
+     - 1012 Ohm tt, 1203 Ohm ss, 850 Ohm ff -40 C; 0.61 V full-scale swing at ss
+   * - headroom at full scale, ss
+     - M4 0.32 V over saturation, the divider units 0.20 V
 
 The trim window is bounded below by M2's saturation (VREF plus Vdsat of M2
 plus 0.1 V under the lowest H) and above by S4's on-resistance and the
-reference's room under VDD. The margins are +1.49 % of I0 at the low end at
-ss and +1.04 % at ff -40 C. At ff 125 C, which the window is not judged at,
-the low end is 0.50 % short for a cell four sigma strong, which is listed
-in ``signoff/pending``. The node_voltage budget has little margin left, and
-what is left is set by the cell's cascodes and the node-4 offset rather
-than by M2 and M3.
+reference's room under VDD. With the block's own VREF, the margins are
++1.66 % of I0 at the low end and +0.73 % at the high end at ss, where the
+reference's room (1.015 V) sets the top, and +0.29 % at the low end at
+ff -40 C, where the diode's VREF is highest. At ff 125 C, which the window is
+not judged at, the low end was 0.50 % short for a cell four sigma strong
+with VREF at 0.45 V. The diode's VREF falls to 0.40 V there, which leaves
++0.67 %. The
+node_voltage budget has little margin left, and what is left is set by the
+cell's cascodes and the node-4 offset rather than by M2 and M3.
 
 At Ch/10 the droop is 0.137 % of I0, over the 0.1 % of the droop row, so the
 holdcap_tenth fault of step 6 is expected to be caught by droop. The spread
@@ -195,6 +213,173 @@ the area with no gap from 1.7 to 9.8 LSB ns on the schematic at tt, because
 the larger node 4 and 5 capacitance is switched at the edge. The settling
 bench of step 6 judges what that costs a full-scale step.
 
+The block schematic
+-------------------
+
+``leaf/dac8.spice`` is written by hand. It holds the 16 unit cells with their
+hold capacitors, the bias ``calbias``, the LSB split ``lsbsplit`` with four
+steering pairs ``swpair``, and the loads ``loads``, each in its own file in
+``leaf/``. The sizes are those of ``design/params.tcl``.
+
+The bias takes IREF into a diode of two M0-sized fingers. A copy of it sinks
+I0 from the input of a pfet mirror of units of I0/20 (pfet 6/3), and every
+other bias current is a leg of that mirror. The legs into X, XL and the VBN
+copy have a low-threshold pfet cascode (4/1 a unit) on VPC, which a
+low-threshold pfet diode (4/1.5) at I0/2 makes. The legs into the M6, M6L
+and M3 diodes have none, because those diodes sit 1.14 to 1.30 V up at
+ss 125 C and leave a cascode no room; their mirror units keep 0.15 V or more
+over saturation there (``hand/report.txt``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - leg
+     - units
+     - current
+     - makes
+   * - X
+     - 20
+     - I0
+     - the reference of the MSB cells, through M2 (20 units 8/8) to ICAL
+   * - XL
+     - 20
+     - I0
+     - the reference of the LSB sources, through M2L to ICALL
+   * - M6
+     - 20
+     - I0
+     - VCAS, M6 equal to M4 and M5 (2 x 4/1.5), source at VREF
+   * - M6L
+     - 5
+     - I0/4
+     - VCASL, four divider units, source at VREF
+   * - M3
+     - 2
+     - I0/10
+     - VG2, M3 two units 8/8, source at VREF
+   * - VBN
+     - 19
+     - 0.95 I0
+     - VBN, a copy of M0 whose drain a cascode on VCAS holds near node 3
+
+The input leg is not cascoded, so all legs sit a few percent off IREF
+together. That is a gain error of the whole DAC and does not touch INL or
+DNL. VREF is a low-threshold nfet diode (8/2, 24 in parallel) that takes the
+M3, M6 and M6L currents. Its value falls at ss 125 C and rises at ff -40 C,
+which are the directions that the M0 headroom and the trim window's low end
+can each stand.
+
+Units netlisted together carry ``m`` and ``mult`` equal to their count. The
+kit draws one mismatch sample per instance and scales it by the instance's
+``mult``, so a leg written with ``m`` alone would carry the mismatch of a
+single unit. In the first tt Monte Carlo run, made that way, 15 of the 40
+samples missed the inl row and 8 the node_voltage row, with held voltages as
+low as 0.26 V.
+
+Each LSB source is a copy of M0, M1, Ch, S3 and S4 with an operating switch
+equal to S1 to the divider node. The divider is 16 units of 4/4 on VCASL. It
+has its own gate line because units at a sixteenth of M6's W/L on VCAS put
+the divider node 6 to 15 mV above ICALL over the corners, which the kit's
+model bins and the narrow-width effect set. Units of 2/6 under a single
+steering pair for every bit sat in their knee at ss 125 C, so bit 3 lost up
+to 10 % of its current and node 3 of the LSB sources moved by up to 13.5 mV
+in the first ss run. The units are now 4/4, and every bit has one steering
+pair per unit, so every divider drain sits at the same voltage.
+
+LPH runs through four inverters of 1 um length. CALA is the OR of LPH and the
+delayed LPH, and CALB its NAND. A calibrates while CALA is high and feeds the
+divider while CALB is high, B the reverse, so for the length of the delay
+both sources sit on ICALL and on the divider node, and the divider never
+loses its current. The loads are res_high_po 2 x 5 um, about 1 kOhm a side.
+
+The matched bench
+-----------------
+
+``benches/matched.sp`` runs on the block as one mismatch sample. Every held
+voltage is held through a 1 Ohm bench conductance that is released while its
+own source calibrates or takes its slot edge.
+
+#. Each cell is calibrated at its own operating point, with its CAL line and
+   SAMPLE high and the other held voltages held. Source B calibrates beside
+   every cell, and source A beside the spare with LPH high.
+#. One transient runs a slot edge for every source at once. X is held at
+   the cells' mean held voltage, ICAL and ICALL where calibration left them,
+   and XL at the held voltage of the LSB source that takes the edge. SAMPLE
+   falls, CAL falls and LPH rises 5 ns later, and SAMPLE rises 5 ns after
+   that, then the same for source A with LPH falling. Each held voltage
+   keeps the change that its own edge gave it.
+#. With every held voltage at its calibrated value plus that change, and the
+   outputs held at VDD, a sweep of operating points turns the cells on in
+   thermometer order and the bits on and off with either source feeding,
+   one input a point. The steps of the OUTP current are the currents of the
+   sources. Node 3 in operation is read with each cell on OUTN and on OUTP,
+   each at VDD and at the full-scale output level.
+#. The same sweep with every M1 gate held at the mean held voltage gives the
+   uncalibrated currents.
+
+``scripts/matched_post.py`` reads the records of the run, takes the spread
+as the sample standard deviation of the 16 calibrated MSB currents, and runs
+the behavioural loop over all 256 codes in each of the 32 states of a round
+(the cell under calibration replaced by the spare, either LSB source
+feeding) with an endpoint fit. dV3 is the worst difference over every
+operating record of all 18 sources.
+
+The figures below are the worst of 40 mismatch samples at each corner on
+the schematic, from ``signoff run signoff/dac8.toml`` (the same as
+``signoff sim signoff/dac8.toml matched --schematic --corner C``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss
+     - ff
+     - smallest margin
+   * - cal_spread
+     - 0.25 %
+     - 0.0123 %
+     - 0.0338 %
+     - 0.0120 %
+     - 0.216 % at ss
+   * - inl
+     - 0.5 LSB
+     - 0.194 LSB
+     - 0.167 LSB
+     - 0.227 LSB
+     - 0.273 LSB at ff
+   * - dnl
+     - 0.5 LSB
+     - 0.210 LSB
+     - 0.186 LSB
+     - 0.244 LSB
+     - 0.256 LSB at ff
+   * - node_voltage
+     - 10 mV
+     - 7.19 mV
+     - 7.49 mV
+     - 7.70 mV
+     - 2.30 mV at ff
+   * - inl_uncal, range
+     - none
+     - 0.26 to 0.65 LSB
+     - 0.21 to 0.51 LSB
+     - 0.32 to 0.79 LSB
+     -
+
+Calibration brings the MSB cells, whose M0 alone spreads by 0.60 % of I0
+(``hand/report.txt``), to under 0.04 %, so the INL and DNL left over come
+from the LSB segment: the difference of the X and XL reference legs is a
+step of 15 times that difference at every major carry. Before the mirror
+units grew from 4/2 to 6/3, the worst samples reached 0.31 LSB of DNL at ff,
+and before the diode legs lost their cascodes node_voltage reached 9.69 mV
+at ss, where the M6 leg's cascode sat in triode. The worst node_voltage
+records now are the cells steered to OUTN with OUTN at the full-scale level.
+The plan adds each source's wire-resistance shift to these figures, 1.8 to
+1.95 mV on the unit cell as first drawn (later review G1), which leaves
+about 0.4 mV at ff.
+
 Run times
 ---------
 
@@ -224,9 +409,21 @@ signoff's checks in ``make test`` on an 8-core machine.
      - 111 s
    * - ``tclsh hand/hand.tcl``, five ngspice runs
      - 57 s
-   * - ``make test`` as a whole
+   * - ``make test`` as a whole, step 1
      - 176 s of wall time, 575 s of CPU
+   * - ``matched``, one sample on the block schematic
+     - 40 s tt, 38 s ss, 52 s ff
+   * - ``signoff run signoff/dac8.toml`` whole, step 2
+     - 22.8 min of wall time, 129 min of CPU
+   * - ``tclsh hand/hand.tcl``, step 2
+     - 85 s of wall time, 118 s of CPU
 
 Wire resistance makes the extracted cell's transient more than ten times
 slower than the schematic's, which is the cost to watch when the matched
-bench runs on the extracted block.
+bench runs on the extracted block. The matched bench is already 2.5 to 3.5
+times over the plan's 15 s a run on the schematic. A run needs about 3300
+Newton iterations. signoff runs ngspice in its HSPICE compatibility mode,
+which expands the netlist in 2 s instead of 11 s but takes about 12 ms a
+Newton iteration on this netlist, against 3.2 ms without it. The matched
+times were measured with other work on the machine, and the whole sign-off
+ran with two other jobs of two cores each beside it.

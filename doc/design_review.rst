@@ -12,11 +12,12 @@ runs and are not kept, so their figures are quoted as the reviewer gave
 them. The last rows (D1 to D6) come from this step's own hand analysis and
 benches.
 
-The steps are those of the plan's order of work: step 1 is this one (the
-hand analysis, the MSB tile and the repository), step 2 the block
-schematic with the matched and calcycle benches, step 5 the whole block
-through sign-off, step 6 the benches on the extracted block with the
-holdcap_tenth fault, and step 7 the hand-over views and ``make mc``.
+The steps are those of the plan's order of work: step 1 the hand
+analysis, the MSB tile and the repository, step 2 the block schematic with
+the matched bench, step 3 the calcycle and droop benches with the
+holdcap_tenth fault, step 7 the whole block through sign-off with the
+s3_ron_x4 fault and the measured budget, step 8 the settle, carry and
+pingpong benches, and step 9 the hand-over views and ``make mc``.
 
 First review
 ------------
@@ -39,7 +40,7 @@ First review
        enters a diode-connected input that every bias current mirrors.
      - ``cellcal`` hands ICAL to a second cell on the CAL edge, so X never
        floats (step 1). calcycle across the slot edges and the spare's slot
-       (step 2), pingpong (step 6).
+       (step 3), pingpong (step 8).
    * - R2
      - One CAL line drove S3 and S4, so their order at each edge was
        undefined, and overlapping CAL lines pulled H down.
@@ -48,8 +49,8 @@ First review
        drive the transmission gate), and SAMPLE falls before the CAL edge
        and rises after it.
      - LVS of ``unitcell_msb`` against its schematic and ``cellcal`` with
-       SAMPLE edges 5 ns from the CAL edge (step 1). calcycle (step 2), the
-       Verilog model test with two CAL lines high (step 7).
+       SAMPLE edges 5 ns from the CAL edge (step 1). calcycle (step 3), the
+       Verilog model test with two CAL lines high (step 9).
    * - R3
      - At ss 125 C the trim window closed from both ends, M2 leaving
        saturation at the lowest H and S4 slowing the loop at the highest.
@@ -57,28 +58,32 @@ First review
      - The hand analysis bounds the window at ss 125 C and ff -40 C and
        sizes M0, M1, M2, S4 and VREF (see F1 for the resize).
      - ``tclsh hand/hand.tcl`` and ``hand/report.txt``, ``cellcal`` H at
-       both ends of the window (step 1). The matched bench's worst cells at
-       ss (step 2).
+       both ends of the window (step 1). The matched bench at ss, every cell
+       of 40 samples calibrated, worst spread 0.034 % of I0 (step 2).
    * - R4
      - node_voltage read at a DC operating point, where a held H floats.
      - high
      - No bench reads a held node in DC. H is set by ``.ic`` and read in a
        transient.
      - ``cellcal`` reads V(3) in a transient in both modes (step 1). The
-       matched bench over all 18 sources (step 2).
+       matched bench reads V(3) at closed-loop operating points and with
+       every H held by the bench, over all 18 sources: worst 7.43, 9.69
+       and 8.91 mV at tt, ss and ff over 40 samples each (step 2).
    * - R5
      - A slot-by-slot matched bench ran about 100 times over its budget.
      - high
      - Each source's calibrated H comes from an operating point with the
        other H nodes held, and calcycle keeps a real round.
-     - The test comparing calcycle with matched at one cell within 0.02 %
-       of I0, and the measured run time (step 2). See F5 and F6.
+     - The measured run time: 38 to 52 s of CPU a run under signoff's
+       settings, over the 15 s ceiling and listed as a miss (step 2). The
+       test comparing calcycle with matched at one cell within 0.02 % of I0
+       (step 3). See F5 and F6.
    * - R6
      - The CI budget table did not add up.
      - medium
      - Runs are counted and each bench's run time is measured.
      - Check and bench times of this step in ``doc/design_notes.rst``. The
-       measured budget table of the first block step (step 5).
+       measured budget table of the first block step (step 7).
    * - R7
      - holdcap_tenth could break neither droop nor spread with a 2 pF Ch.
      - high
@@ -87,34 +92,35 @@ First review
        near H is 0.045 %, under the 0.1 % row, so the fault is expected to
        stay uncaught and will be listed as such.
      - ``hand/report.txt`` (step 1). The holdcap_tenth fault entry and the
-       droop bench against the hand figure (step 6).
+       droop bench against the hand figure (step 3).
    * - R8
      - Monte Carlo tails and missing or stale samples went unchecked.
      - medium
      - The matched bench prints the worst abs(dV3) over all 18 sources, and
        the mc report checks sample counts, corners and age.
-     - mc report tests (step 7), the matched bench (step 2).
+     - mc report tests (step 9), the matched bench (step 2).
    * - R9
      - The order of work did not fit the steps.
      - medium
-     - Seven steps, the block schematic in step 2.
+     - The block schematic in step 2, ahead of any block layout.
      - The issues follow the seven steps.
    * - R10
      - The LSB sources' node 3 was not held at VREF in operation.
      - medium
-     - 16 divider units of one sixteenth of M6's W/L on VCAS.
+     - 16 divider units on a gate line of their own, VCASL, made by four
+       equal units at I0/4 above VREF (E2 below).
      - The matched bench's node_voltage over both LSB sources (step 2).
    * - R11
      - OUTP and OUTN on metal3 over the tiles crossed the MIM layers.
      - low
      - The layer plan keeps metal3 and metal4 to the MIMs. ``unitcell_msb``
        uses li1, metal1 and metal2 only.
-     - DRC and LVS of the cells (step 1) and of dac8 (step 5).
+     - DRC and LVS of the cells (step 1) and of dac8 (step 7).
    * - R12
      - Top-cell probe labels over subcell nets were unproven.
      - low
      - The first block step confirms that Magic attaches them.
-     - A probe of a top-cell label on the extracted block (step 5).
+     - A probe of a top-cell label on the extracted block (step 7).
        ``cellcal`` already probes ``xdut.n3`` on the extracted cell.
 
 Second review
@@ -138,16 +144,18 @@ Second review
      - ``handover`` bench at tt on the schematic: 169.1 LSB ns with a 20 ns
        gap (``signoff sim signoff/dac8.toml handover --schematic --corner
        tt --at gap=20n``) against 9.8 LSB ns with one edge (step 1).
-       calcycle reports the output across the edge (step 2).
+       calcycle reports the output across the edge (step 3).
    * - S2
      - The matched bench releases SAMPLE in one cell only, so charge
        injection that block routing adds to some H nodes is not seen.
      - high
-     - Not built yet. The rule is on the pending row of cal_spread: every
-       source carries its own injection. F5 and F6 show that a transient
-       pulse for each source costs too much and measures with the wrong
-       sign if short.
-     - The matched bench (step 2).
+     - The matched bench runs one slot edge for every source at once:
+       SAMPLE falls, every CAL line falls 5 ns later and SAMPLE rises 5 ns
+       after that, then the same for source A with LPH reversed. Each H
+       keeps its own S4's injection, and on the extracted block its own
+       routing coupling.
+     - The matched bench on the schematic (step 2) and on the extracted
+       block (step 7).
    * - S3
      - By the plan's own run times CI cannot end within 60 minutes.
      - medium
@@ -156,8 +164,9 @@ Second review
        load is not what costs. The transient is: ``cellcal`` takes 8.4 s a
        run on the schematic and 110 s on the extracted cell with wire
        resistance, so the extracted block will be far over the plan's 15 s
-       a run. Listed in ``signoff/pending``.
-     - The budget table measured in the first block step (step 5).
+       a run. The matched bench on the block schematic takes 38 to 52 s of
+       CPU a run, 120 runs in every sign-off. Listed in ``signoff/pending``.
+     - The budget table measured in the first block step (step 7).
 
 Review of this step's changes
 -----------------------------
@@ -195,15 +204,15 @@ that pulses CAL and SAMPLE for every source in turn (C3).
      - The slot is 1 us, from the loop's time constant at the slowest cell,
        and M1's resize raises gm1. Simultaneous CAL edges and SAMPLE guards
        of 5 ns keep the kick small.
-     - ``cellcal`` with a 1 us slot (step 1), calcycle at ss (step 2).
+     - ``cellcal`` with a 1 us slot (step 1), calcycle at ss (step 3).
    * - F3
      - A make-before-break CAL edge takes one cell's data off the outputs
        for the overlap, 57.6 fC for a 2 ns overlap at ss.
      - medium
      - The CAL edges are simultaneous. The sequencer and the Verilog model
        bound the skew and allow two CAL lines high only with SAMPLE low.
-     - ``handover`` (step 1), pingpong and sfdr (steps 6 and 7), the
-       Verilog model test (step 7).
+     - ``handover`` (step 1), pingpong and sfdr (steps 8 and 9), the
+       Verilog model test (step 9).
    * - F4
      - S3 follows CAL directly while S1 and S2 follow it through a NOR, so
        node 3 loses its path for a moment when CAL falls. OUTP spikes to
@@ -218,16 +227,16 @@ that pulses CAL and SAMPLE for every source in turn (C3).
        238 s a run on the schematic, against a ceiling of 15 s.
      - high
      - The matched bench stays on operating points (step 2).
-     - The measured run time of the matched bench (step 2).
+     - The measured run time of the matched bench: 38 to 52 s of CPU a run
+       under signoff's settings (step 2).
    * - F6
      - A short SAMPLE pulse with X only preset measures the injection with
        the wrong sign, 0.022 % off.
      - medium
-     - Injection is characterised once per corner as a function of H on one
-       cell with a stiff X and a long SAMPLE, and applied in the matched
-       post-processing, which leaves S2's routing coupling to the extracted
-       block.
-     - The matched bench and its post-processing tests (step 2).
+     - Superseded by the plan's slot-edge transient for every source at once
+       (later review G2): the matched bench holds X at the cells' mean H
+       and XL at each LSB source's own H, and keeps each H's change.
+     - The matched bench (step 2), the comparison with calcycle (step 3).
 
 This step's own findings
 ------------------------
@@ -247,8 +256,8 @@ This step's own findings
      - high
      - The copy of M0 that makes VBN has its drain held near node 3 by a
        cascode on VCAS, as ``cellcal`` does.
-     - ``hand/report.txt``, ``cellcal`` (step 1). The calbias cell
-       (step 2).
+     - ``hand/report.txt``, ``cellcal`` (step 1). ``leaf/calbias.spice``
+       keeps the cascoded copy, and the matched bench runs on it (step 2).
    * - D2
      - Cascodes of 4/0.5 give 13.5 mV at four sigma of M4 against M6 alone,
        over the 10 mV node_voltage row.
@@ -263,7 +272,7 @@ This step's own findings
        never left without a sink. At ff 125 C an open S4 with X at VDD
        still leaks up to 87 nA, so SAMPLE is low for only about 10 ns on
        each slot edge.
-     - ``cellcal`` (step 1), calcycle (step 2).
+     - ``cellcal`` (step 1), calcycle (step 3).
    * - D4
      - A simple pfet mirror of L = 1 as the reference changed its current by
        2.6 % as X moved over the trim window, which maps straight into the
@@ -288,4 +297,172 @@ This step's own findings
      - low
      - Not fixed; node_voltage needs the cascodes. Listed in
        ``signoff/pending`` with F4.
-     - ``handover`` (step 1), the settling bench (step 6).
+     - ``handover`` (step 1), the settling bench (step 8).
+
+The block step's own findings
+-----------------------------
+
+These rows come from the block schematic and the matched bench of step 2.
+The Monte Carlo figures are from ``signoff sim signoff/dac8.toml matched
+--schematic --corner C`` over 40 samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - row
+     - failing case
+     - severity
+     - fix, or why none
+     - test or run
+   * - E1
+     - Units netlisted together with ``m`` alone share one mismatch draw of
+       a single unit, because the kit scales its draw by ``mult``. In the
+       first tt run, 15 of 40 samples missed inl and 8 missed
+       node_voltage, with held voltages as low as 0.26 V.
+     - high
+     - Every such instance carries ``m`` and ``mult`` equal to its count.
+       The layout step must make LVS accept ``mult`` or draw the units
+       apart (``signoff/pending``).
+     - The matched bench at tt, ss and ff (step 2).
+   * - E2
+     - Divider units at a sixteenth of M6's W/L on VCAS put the divider
+       node 6 to 15 mV above ICALL over the corners (the kit's bins and the
+       narrow-width effect), most of node_voltage for the LSB sources.
+     - high
+     - The divider has its own gate line VCASL, made by M6L, four divider
+       units at I0/4 above VREF.
+     - The matched bench's node_voltage over both LSB sources (step 2).
+   * - E3
+     - At ss 125 C, 2/6 divider units under one 1/0.15 steering pair for
+       each bit sat in their knee. Bit 3 lost up to 10 % of its current,
+       dnl reached 0.73 LSB and node 3 of the LSB sources moved by up to
+       13.5 mV in the first ss run.
+     - high
+     - Divider units of 4/4, and one steering pair for each unit of a bit,
+       so every divider drain sits at the same voltage. At ss with no
+       mismatch the LSB sources' node 3 now moves by 0.6 mV and the bits
+       are binary within 0.01 %.
+     - The matched bench at ss: worst dnl 0.23 LSB, node_voltage 9.69 mV
+       (step 2).
+   * - E4
+     - The plan does not say how VREF is made. A res_high_po resistor
+       moves 12.5 % with the res corners and 0.05 % per kelvin with
+       temperature, which puts VREF near 0.53 V at ss 125 C and closes the
+       trim window's low end.
+     - medium
+     - A low-threshold nfet diode (8/2, 24 in parallel). It falls at
+       ss 125 C, where M0 needs room, and rises at ff -40 C.
+     - ``hand/report.txt`` gives VREF at each corner and the window and
+       headroom with it (step 2).
+   * - E5
+     - With a cascode on every mirror leg, the M6 leg's cascode sat in
+       triode at ss 125 C (VCAS 1.30 V under 1.62 V), and node_voltage
+       reached 9.69 mV at ss. The carry DNL at four sigma of the reference
+       legs was 0.42 LSB with pfet units of 4/2 (``hand/report.txt``).
+     - medium
+     - The legs into the M6, M6L and M3 diodes have no cascode, and the
+       mirror units are 6/3. node_voltage at ss is now 7.49 mV and the
+       carry DNL at four sigma 0.29 LSB.
+     - ``hand/report.txt``, the matched bench at ss (step 2).
+   * - E6
+     - A closed-loop operating point of the block from scratch needs gmin
+       stepping, about 580 Newton iterations, and a DC sweep through the
+       cells fell back to it at every point, 25 s of a run.
+     - medium
+     - Node sets on the bias nodes and one operating point for each cell,
+       about 29 iterations each.
+     - The measured run time (step 2).
+   * - E7
+     - The matched bench takes 38 to 52 s of CPU a run under signoff's
+       ngspice settings, against 15 s. A run needs about 3300 Newton
+       iterations, at about 12 ms each under signoff's compatibility
+       setting against 3.2 ms on the same netlist without it.
+     - medium
+     - Not fixed. Listed in ``signoff/pending`` with the CI budget.
+     - The measured run time (step 2).
+
+Review of the block step
+------------------------
+
+A fresh reviewer had the specification, the plan, its review and the block
+schematic with the matched bench, and ran its own ngspice decks on the kit's
+models with mismatch on, two at a time. The netlists changed twice while it
+worked, and it checked B1 and B2 against the changed netlists. Its decks are
+scratch runs and are not kept, so its figures are quoted as it gave them. It
+did not check settling, droop, start-up, the calibration loop's dynamics
+with the real bias, wire resistance or any layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - row
+     - failing case
+     - severity
+     - fix, or why none
+     - test or run
+   * - B1
+     - Every multi-unit leg written with ``m`` alone carries one mismatch
+       draw of one unit: a pfet 4/2 gave a sigma of 2.46 % alone, 2.33 %
+       with ``m=20`` and 0.546 % with ``m=20 mult=20`` (200 draws). One tt
+       sample had XL 7.8 % above X.
+     - high
+     - Fixed as E1.
+     - The matched bench at three corners (step 2).
+   * - B2
+     - At ss, 12 of 40 samples reached node_voltage at or over 10 mV on the
+       LSB sources (worst 12.55 mV). B3's units sat at Vds 0.263 V against
+       Vdsat 0.272 V under a 1/0.15 pair, so the divider node fell 5.4 to
+       7.8 mV under ICALL, and a code sweep with the real loads gave DNL
+       -0.33 LSB at every step from 7 to 8.
+     - high
+     - Fixed as E3. The reviewer's code sweep then gave -0.002 LSB at
+       those steps, and the divider node within 0.6 mV of ICALL.
+     - The matched bench at ss (step 2).
+   * - B3
+     - The plan adds each source's wire-resistance shift, 1.8 to 1.95 mV on
+       the first-drawn cell (G1), to the Monte Carlo worst of node_voltage.
+       On the reviewed netlist the worst was 8.69 mV at ff, so the sum
+       fails unless the layout holds the shift under 1.3 mV. The largest
+       common random term was the two-unit pfet leg of M3, about 1.16 mV
+       of sigma at ff.
+     - medium
+     - Partly fixed: the mirror units grew to 6/3 (E5), and the worst is
+       now 7.70 mV at ff, leaving 2.3 mV for the wiring shift. Building the
+       M3 leg from more units is not done. Listed in ``signoff/pending``.
+     - The matched bench (step 2), the nominal run with wire resistance
+       (step 7).
+   * - B4
+     - The matched bench takes 21 to 61 s a run against 15 s, so its 120
+       runs cost about 62 CPU minutes, twice the budget line, and the
+       s3_ron_x4 fault repeats them.
+     - medium
+     - Not fixed (E7). The calibration-off sweep serves only a stretch row
+       that the specification asks at every corner, so it stays.
+     - The budget table of step 7.
+   * - B5
+     - ``scripts/matched_post.py`` passed a log from which some of a
+       source's operation records had been removed.
+     - low
+     - The script requires exactly 4 operation records for each MSB cell
+       and for source A and 3 for source B, and fails otherwise.
+     - ``tests/test_matched_post.py``, cases with 3 of 4 and 4 of 3
+       records.
+   * - B6
+     - The M6 leg's cascode had 54 mV of Vds at ss, and the M6 leg ran
+       1.02 % below the X leg. The leg follows VDD, about 0.85 mV at node 3
+       for VDD 1.62 to 1.70 V, which the bench with a fixed VDD does not
+       see.
+     - low
+     - The diode legs have no cascode now (E5). Their current still
+       follows VDD through the mirror units' output conductance, which no
+       bench covers yet.
+     - Not covered. A supply step in the settling bench (step 8) can.
+   * - B7
+     - The bench's full-scale level has all 16 cells on OUTP, one I0 more
+       than any code gives: OUTP at ss is 0.988 V instead of 1.026 V.
+     - low
+     - Not fixed. It moves the LSB sources' node 3 by 0.015 mV on the
+       present netlist.
+     - The matched bench (step 2).

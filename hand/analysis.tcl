@@ -10,19 +10,20 @@ namespace eval ::hand {
 
     # corners, one ngspice run each
     variable corners {
-        tt      {lib tt    vdd 1.8  temp 27  cap nom}
-        ss      {lib ss    vdd 1.62 temp 125 cap high}
-        ff_cold {lib ff    vdd 1.98 temp -40 cap low}
-        ff_hot  {lib ff    vdd 1.98 temp 125 cap low}
+        tt      {lib tt    vdd 1.8  temp 27  cap nom  res nom}
+        ss      {lib ss    vdd 1.62 temp 125 cap high res high}
+        ff_cold {lib ff    vdd 1.98 temp -40 cap low  res low}
+        ff_hot  {lib ff    vdd 1.98 temp 125 cap low  res low}
     }
     variable mismatch {lib tt_mm vdd 1.8 temp 27 seed 1}
+    variable copies 100
+    variable bias_corners {tt ss ff_cold}
 
     # design rules of the analysis
     variable m0_share 0.95
     variable sigma_count 4.0
     variable sat_margin 0.1
     variable loop_ratio 0.25
-    variable ref_headroom 0.3
     variable hold_time 20e-6
     variable node_corners {tt ss ff_cold}
     variable common_sigmas 2.2
@@ -33,6 +34,8 @@ namespace eval ::hand {
     variable slots 16
     variable x_wiring 40e-15
     variable spread_share 0.5
+    variable reference_share 0.2
+    variable lsb_units 16
     variable boltzmann 1.380649e-23
 }
 
@@ -73,7 +76,8 @@ proc ::hand::read_limits {path} {
     variable droop_limit
     variable dv3_limit
     variable spread_limit
-    foreach {row unit} {droop % node_voltage mV cal_spread %} {
+    variable dnl_limit
+    foreach {row unit} {droop % node_voltage mV cal_spread % dnl LSB} {
         lassign [spec_limit $path $row] max found
         if {$found ne $unit} {
             error "row $row in $path is in $found, not $unit"
@@ -83,6 +87,7 @@ proc ::hand::read_limits {path} {
     set droop_limit $limit(droop)
     set dv3_limit [expr {$limit(node_voltage) * 1e-3}]
     set spread_limit $limit(cal_spread)
+    set dnl_limit $limit(dnl)
 }
 
 # Print and keep a report line
@@ -131,7 +136,9 @@ proc ::hand::read_params {file} {
     set values {}
     foreach name [lsort [info vars ::params::*]] {
         set value [set $name]
-        if {![number $value]} { error "params: $name is not a number: $value" }
+        if {![number $value] && ![counts $value]} {
+            error "params: $name is neither a number nor pairs of names and counts: $value"
+        }
         dict set values [namespace tail $name] $value
     }
     return $values
@@ -141,12 +148,29 @@ proc ::hand::number {text} {
     regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
 }
 
+# Accept a list of names each followed by a count
+proc ::hand::counts {text} {
+    if {[catch {llength $text} length] || $length == 0 || $length % 2} { return 0 }
+    foreach {name count} $text {
+        if {![regexp {^[a-z][a-z0-9]*$} $name] || ![number $count]} { return 0 }
+    }
+    return 1
+}
+
 # Write the run folder files
 proc ::hand::spice_params {params} {
     variable m0_share
     set text "* sizes from design/params.tcl\n"
     dict for {name value} $params {
-        append text ".param $name=$value\n"
+        if {[number $value]} {
+            append text ".param $name=$value\n"
+            continue
+        }
+
+        # spell out each count of a list as its own parameter
+        foreach {key count} $value {
+            append text ".param ${name}_$key=$count\n"
+        }
     }
     append text ".param m0_share=$m0_share\n"
     return $text
@@ -161,8 +185,10 @@ proc ::hand::corner_header {name corner} {
     }
     set text "* corner $name, [dict get $corner vdd] V, [dict get $corner temp] C\n"
     append text ".lib [file join $models sky130.lib.spice] [dict get $corner lib]\n"
-    if {[dict exists $corner cap]} {
-        append text ".include [file join $models continuous parameters_cap_[dict get $corner cap].spice]\n"
+    foreach kind {cap res} {
+        if {[dict exists $corner $kind]} {
+            append text ".include [file join $models continuous parameters_${kind}_[dict get $corner $kind].spice]\n"
+        }
     }
     append text ".temp [dict get $corner temp]\n"
     append text ".param vdd=[dict get $corner vdd]\n"
@@ -201,6 +227,40 @@ proc ::hand::finger_deck {params} {
     return $text
 }
 
+# Write the bias mirror's and the divider's units for the mismatch deck
+proc ::hand::unit_deck {params copies} {
+    set legs [dict get $params pm_units]
+    foreach {name count} [list pm_units_in [dict get $legs in] pm_units_m6l [dict get $legs m6l] \
+        m6l_m [dict get $params m6l_m] in_nf [dict get $params in_nf]] {
+        if {$count < 1 || $count != int($count)} { error "params: $name is not a whole count: $count" }
+    }
+    foreach name {pm_w pm_l pc_w pc_l vpc_w vpc_l unit_w unit_l} { set $name [dict get $params $name] }
+    set input [expr {int([dict get $legs in])}]
+    set m6l [expr {int([dict get $params m6l_m])}]
+
+    # Sizes are written as numbers, as in the leaf netlists. With a brace
+    # expression on every instance ngspice took about six times as long to
+    # expand the kit's models, and its draws came out some 5 % smaller.
+    set text "* units of design/params.tcl for tt_mm, sizes written as numbers\n"
+    append text "iin vgp 0 \{i0\}\n"
+    append text "xpin vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 w=$pm_w l=$pm_l m=$input mult=$input\n"
+    append text "ipc vpc 0 \{i0/[expr {int([dict get $params in_nf])}]\}\n"
+    append text "xppc vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=$vpc_w l=$vpc_l\n"
+    append text "i6l vdd vcasl \{i0*[dict get $legs m6l]/$input\}\n"
+    append text "xm6l vcasl vcasl ref 0 sky130_fd_pr__nfet_01v8 w=$unit_w l=$unit_l m=$m6l mult=$m6l\n"
+    append text ".subckt units vgp vpc vcasl ref out x vdd\n"
+    append text "xpu npu vgp vdd vdd sky130_fd_pr__pfet_01v8 w=$pm_w l=$pm_l\n"
+    append text "xpc npc vpc npu vdd sky130_fd_pr__pfet_01v8_lvt w=$pc_w l=$pc_l\n"
+    append text "vpu npc x 0\n"
+    append text "xdu ndu vcasl ref 0 sky130_fd_pr__nfet_01v8 w=$unit_w l=$unit_l\n"
+    append text "vdu out ndu 0\n"
+    append text ".ends units\n"
+    for {set k 0} {$k < $copies} {incr k} {
+        append text "xu$k vgp vpc vcasl ref out x vdd units\n"
+    }
+    return $text
+}
+
 proc ::hand::write_file {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
@@ -208,6 +268,7 @@ proc ::hand::write_file {path text} {
 }
 
 proc ::hand::prepare_run {folder name corner params} {
+    variable copies
     file mkdir $folder
     foreach old [glob -nocomplain -directory $folder *.dat *.out] { file delete $old }
     write_file [file join $folder .spiceinit] \
@@ -215,6 +276,7 @@ proc ::hand::prepare_run {folder name corner params} {
     write_file [file join $folder corner.inc] [corner_header $name $corner]
     write_file [file join $folder params.inc] [spice_params $params]
     write_file [file join $folder fingers.inc] [finger_deck $params]
+    write_file [file join $folder units.inc] [unit_deck $params $copies]
 }
 
 # Run decks two at a time, keeping ngspice output beside them
@@ -486,4 +548,74 @@ proc ::hand::round_charge {offsets leaks first last hold current cap alone count
     set rising [ramp_charge $offsets $leaks [expr {$last - $hold}] [expr {$current / $cap}] $alone $top]
     set falling [ramp_charge $offsets $leaks [expr {$first - $hold}] [expr {-$current / $cap}] $alone $bottom]
     return [expr {$rest * ($span - $count * $alone) + $count * max($rising, $falling)}]
+}
+
+# Take the saturation margin of a device, whatever the sign convention of its type
+proc ::hand::saturation_margin {vds vdsat} {
+    return [expr {abs($vds) - abs($vdsat)}]
+}
+
+# Pick the least of named margins, as {name margin}
+proc ::hand::least_margin {margins} {
+    if {[llength $margins] == 0 || [llength $margins] % 2} {
+        error "margins must be pairs of a name and a value: $margins"
+    }
+    set least {}
+    foreach {name margin} $margins {
+        if {![number $margin]} { error "margin of $name is not a number: $margin" }
+        if {$least eq {} || $margin < [lindex $least 1]} { set least [list $name $margin] }
+    }
+    return $least
+}
+
+# Take node 3's headroom over M0's Vdsat with node 3 moved by the diode's VREF
+proc ::hand::node3_headroom {drains reference nominal vdsat} {
+    set lowest [::tcl::mathfunc::min {*}$drains]
+    return [expr {$lowest + $reference - $nominal - $vdsat}]
+}
+
+# Find the highest X below which the reference keeps both devices saturated by level
+proc ::hand::reference_room {xs cascode mirror level} {
+    set margins [lmap c $cascode m $mirror { expr {min($c, $m)} }]
+    if {[lindex $margins 0] < $level} { return [lindex $xs 0] }
+    set x [crossing $xs $margins $level]
+    if {$x eq {}} { return [lindex $xs end] }
+    return $x
+}
+
+# Take the drop of the reference current from X at first to X at last
+proc ::hand::reference_drop {xs currents first last} {
+    return [expr {[at $xs $currents $first] - [at $xs $currents $last]}]
+}
+
+# Turn that drop into the spread it adds to the cells, in % of I0
+proc ::hand::added_spread {sigma_hold drop span current} {
+    return [expr {100.0 * $sigma_hold * abs($drop) / $span / $current}]
+}
+
+# Sigma of the major carry in LSB from the reference legs and the dumped unit
+proc ::hand::carry_sigma {unit_sigma leg_units lsb_units divider_sigma} {
+    set gain [expr {$unit_sigma * sqrt(2.0 / $leg_units)}]
+    return [expr {hypot(($lsb_units - 1) * $gain, $divider_sigma)}]
+}
+
+# Sigma in LSB of a step that sets count divider units against the rest
+proc ::hand::step_sigma {divider_sigma count} {
+    return [expr {sqrt($count) * $divider_sigma}]
+}
+
+# Stop when ngspice multiplied the two devices of X's S4 load differently
+proc ::hand::x_load {load corner} {
+    set nfets [dict get $load xload_n]
+    set pfets [dict get $load xload_p]
+    if {$nfets != $pfets} {
+        error "char.sp at $corner: X's S4 load has $nfets nfets but $pfets pfets"
+    }
+    return $nfets
+}
+
+# Pick the largest magnitude of a list
+proc ::hand::worst_magnitude {values} {
+    if {![llength $values]} { error "no values to pick from" }
+    return [::tcl::mathfunc::max {*}[lmap value $values { expr {abs($value)} }]]
 }

@@ -113,6 +113,18 @@ xm2r xr g2r sr 0 sky130_fd_pr__nfet_01v8 w={m2_w} l={m2_l} m={m2_m} mult={m2_m}
 vch ch 0 0
 xch ch 0 sky130_fd_pr__cap_mim_m3_1 w={ch_w} l={ch_l}
 
+* Copy the reference into X from the bias, IREF to X, to sweep X here. With
+* the whole bias in a deck, every DC point of a sweep needed gmin stepping.
+irx vdd rxin {i0}
+xrxin rxin rxin 0 0 sky130_fd_pr__nfet_01v8 w={in_w} l={in_l} m={in_nf}
+xrxnc rxgp rxin 0 0 sky130_fd_pr__nfet_01v8 w={in_w} l={in_l} m={in_nf}
+xrxpin rxgp rxgp vdd vdd sky130_fd_pr__pfet_01v8 w={pm_w} l={pm_l} m={pm_units_in}
+xrxnpc rxpc rxin 0 0 sky130_fd_pr__nfet_01v8 w={in_w} l={in_l}
+xrxppc rxpc rxpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w={vpc_w} l={vpc_l}
+xrxpx rxpx rxgp vdd vdd sky130_fd_pr__pfet_01v8 w={pm_w} l={pm_l} m={pm_units_x}
+xrxcx rxx rxpc rxpx vdd sky130_fd_pr__pfet_01v8_lvt w={pc_w} l={pc_l} m={pm_units_x}
+vrxx rxx 0 0.9
+
 * Lower gmin to keep its 1 pA/V off the junction leakage being measured.
 .option gmin=1e-15
 
@@ -147,6 +159,12 @@ ac lin 1 1e6 1e6
 let c_x = -imag(i(vxr))/(2*pi*1e6)
 print c_x
 
+* Read the multiplier of both S4 devices on X. Without another pfet with m in
+* the deck, ngspice left the pfet of the m=18 instance at 1.
+let xload_n = @m.xxr.xn.msky130_fd_pr__nfet_01v8[m]
+let xload_p = @m.xxr.xp.msky130_fd_pr__pfet_01v8[m]
+print xload_n xload_p
+
 save i(vm1) @m.xm1.msky130_fd_pr__nfet_01v8[gm] @m.xm1.msky130_fd_pr__nfet_01v8[gds]
 + i(vxo) @m.xs4n.msky130_fd_pr__nfet_01v8[qg] @m.xs4p.msky130_fd_pr__pfet_01v8[qg]
 + @m.xlh.xn.msky130_fd_pr__nfet_01v8[qg] @m.xlh.xp.msky130_fd_pr__pfet_01v8[qg]
@@ -169,6 +187,18 @@ let leak_xdd = i(vl1)
 let v_ical = v(ical2)
 let vdsat_m2 = @m.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 wrdata sweep.dat i_m1 gm_m1 gds_m1 ron_s4 qgn_on qgp_on qgn_off qgp_off leak_xh leak_xup leak_xdown leak_x0 leak_xdd v_ical vdsat_m2
+
+* sweep X on the copy of its reference
+delete all
+save i(vrxx) @m.xrxcx.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xrxcx.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xrxpx.msky130_fd_pr__pfet_01v8[vds] @m.xrxpx.msky130_fd_pr__pfet_01v8[vdsat]
+dc vrxx 0.4 $&supply 0.005
+let i_ref = i(vrxx)
+let vds_cx = @m.xrxcx.msky130_fd_pr__pfet_01v8_lvt[vds]
+let vdsat_cx = @m.xrxcx.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let vds_px = @m.xrxpx.msky130_fd_pr__pfet_01v8[vds]
+let vdsat_px = @m.xrxpx.msky130_fd_pr__pfet_01v8[vdsat]
+wrdata xsweep.dat i_ref vds_cx vdsat_cx vds_px vdsat_px
 .endc
 
 .end

@@ -11,7 +11,44 @@ namespace eval ::hand {
         i_m1 gm_m1 gds_m1 ron_s4 qgn_on qgp_on qgn_off qgp_off
         leak_xh leak_xup leak_xdown leak_x0 leak_xdd v_ical vdsat_m2
     }
-    variable copies 100
+    variable xload_names {xload_n xload_p}
+    variable reference_columns {i_ref vds_cx vdsat_cx vds_px vdsat_px}
+    variable block_names {
+        vref_diode x_cal v3_cal v3_run v4_run vdsat_m0_cal vdsat_m0_run vds_m4 vdsat_m4
+        outp_full outn_full i_load div_full icall_full n3a_full n3b_full gm_unit id_unit
+        vcasl vcas vg2 vbn vgp vpc
+        vds_u3 vdsat_u3 vds_u2 vdsat_u2 vds_u1 vdsat_u1 vds_u0 vdsat_u0
+        div_zero icall_zero n3a_zero n3b_zero
+    }
+    variable bias_devices {
+        nc  XNCA  {IREF copy into VGP}
+        npc XNPC  {VPC sink}
+        px  XPX   {mirror of the X leg}
+        cx  XCX   {cascode of the X leg}
+        pxl XPXL  {mirror of the XL leg}
+        cxl XCXL  {cascode of the XL leg}
+        p6  XP6   {mirror of the M6 leg, VCAS}
+        p6l XP6L  {mirror of the M6L leg, VCASL}
+        p3  XP3   {mirror of the M3 leg, VG2}
+        pbn XPBN  {mirror of the VBN leg}
+        cbn XCBN  {cascode of the VBN leg}
+        bnc XBNCA {VBN copy's cascode on VCAS}
+        bn  XBNA  {VBN copy of M0}
+        m2  XM2   {M2 at X}
+        m2l XM2L  {M2L at XL}
+    }
+    variable divider_units {u3 XU3 u2 XU2 u1 XU1 u0 XU0}
+}
+
+# Name every value that hand/bias.sp prints
+proc ::hand::block_values {} {
+    variable block_names
+    variable bias_devices
+    set names $block_names
+    foreach {key device role} $bias_devices {
+        lappend names vds_$key vdsat_$key
+    }
+    return $names
 }
 
 # Read every run folder into values and sweep tables
@@ -20,11 +57,16 @@ proc ::hand::collect {build} {
     variable scalar_names
     variable sweep_columns
     variable copies
+    variable xload_names
+    variable reference_columns
     set results {}
     foreach name [dict keys $corners] {
         set folder [file join $build $name]
         dict set results $name values [parse_values [file join $folder ngspice.out] $scalar_names]
         dict set results $name table [parse_table [file join $folder sweep.dat] $sweep_columns]
+        dict set results $name xload [parse_values [file join $folder ngspice.out] $xload_names]
+        dict set results $name reference [parse_table [file join $folder xsweep.dat] $reference_columns]
+        dict set results $name block [parse_values [file join $folder block ngspice.out] [block_values]]
     }
     set output [file join $build mm ngspice.out]
     set spread {}
@@ -32,6 +74,8 @@ proc ::hand::collect {build} {
     foreach node {nsw ncas nm6 nm3 nm2} {
         dict set spread $node [parse_matching $output "xc\[0-9\]\\.x\[0-9\]\\.$node" $copies]
     }
+    dict set spread i_unit [parse_matching $output {v\.xu[0-9]+\.vpu#branch} $copies]
+    dict set spread i_divider [parse_matching $output {v\.xu[0-9]+\.vdu#branch} $copies]
     dict set results mm $spread
     return $results
 }
@@ -39,6 +83,10 @@ proc ::hand::collect {build} {
 # Look up one corner
 proc ::hand::value {results corner name} {
     return [dict get $results $corner values $name]
+}
+
+proc ::hand::block {results corner name} {
+    return [dict get $results $corner block $name]
 }
 
 proc ::hand::table {results corner} {
@@ -54,6 +102,44 @@ proc ::hand::hold_at {results corner fraction} {
 proc ::hand::sweep_at {results corner name hold} {
     set table [table $results $corner]
     return [at [column $table h] [column $table $name] $hold]
+}
+
+# Take VREF from its diode and the room of the reference into X under VDD
+proc ::hand::section_reference {results} {
+    variable params
+    variable corners
+    variable sat_margin
+    variable figures
+    set nominal [dict get $params vref]
+    set units [dict get $params pm_units]
+    set share [expr {double([dict get $units m3] + [dict get $units m6] + [dict get $units m6l]) / [dict get $units in]}]
+
+    say ""
+    say [format "VREF, a low-threshold nfet diode %g x %g/%g taking the M3, M6 and M6L legs, %.2f I0, in the block's bias at IREF = I0" \
+        [dict get $params vref_m] [dict get $params vref_w] [dict get $params vref_l] $share]
+    say "The reference into X is swept on a copy of its leg, IREF input to X, with the bias's sizes."
+    say [format "  %-8s %7s %12s %9s %9s %9s %11s" corner VREF/V [format VREF-%.2f/mV $nominal] "X cal/V" Iref/uA room/V "op room/V"]
+    dict for {corner settings} $corners {
+        set diode [block $results $corner vref_diode]
+        set table [dict get $results $corner reference]
+        set xs [column $table h]
+        set cascode [lmap vds [column $table vds_cx] vdsat [column $table vdsat_cx] { saturation_margin $vds $vdsat }]
+        set mirror [lmap vds [column $table vds_px] vdsat [column $table vdsat_px] { saturation_margin $vds $vdsat }]
+        set room [reference_room $xs $cascode $mirror $sat_margin]
+        set x [block $results $corner x_cal]
+
+        # extend the block's own cascode margin at its calibrated X
+        set margin [saturation_margin [block $results $corner vds_cx] [block $results $corner vdsat_cx]]
+        set estimate [expr {$x + $margin - $sat_margin}]
+        dict set figures $corner vref $diode
+        dict set figures $corner room $room
+        say [format "  %-8s %7.4f %+12.1f %9.3f %9.3f %9.3f %11.3f" $corner $diode [expr {($diode - $nominal) * 1e3}] \
+            $x [expr {[at $xs [column $table i_ref] $x] * 1e6}] $room $estimate]
+    }
+    say [format "  Room is the highest X at which the X leg's cascode and mirror keep Vds %.2f V above Vdsat, from the sweep;" $sat_margin]
+    say "  the op room extends the block's own cascode margin from its calibrated X, a cross-check of the copy."
+    say [format "  The diode's VREF sets M0's headroom at node 3 and the trim window's low end below. The other cell figures hold VREF at %.3f V;" $nominal]
+    say "  the bias, split and load sections take the block's own VREF."
 }
 
 # Size M0, its bias line and its mismatch
@@ -128,9 +214,22 @@ proc ::hand::section_m0 {results} {
     say [format "  The VBN copy is the same %d fingers at the same current, one draw shared by all cells: sigma %.2f %% of I0." \
         $fingers [expr {$relative * $m0_share * 100}]]
 
+    # move node 3 with the diode's VREF
+    set nominal [dict get $params vref]
+    say "  Node 3 over Vdsat(M0), V: the lowest V3 above at $nominal V, moved by the diode's VREF, and the block's own two cells"
+    say [format "  %-8s %8s %8s %10s %10s" corner [format "at %.2f" $nominal] diode "block cal" "block run"]
+    set headrooms {}
     dict for {corner settings} $corners {
-        set lowest [expr {min([value $results $corner v3], [value $results $corner v3_low], [value $results $corner v3_high])}]
-        check "M0 headroom at node 3, $corner" [expr {$lowest - [value $results $corner vdsat_m0]}] >= $sat_margin V
+        set drains [lmap name {v3 v3_low v3_high} { value $results $corner $name }]
+        set vdsat [value $results $corner vdsat_m0]
+        set headroom [node3_headroom $drains [dict get $figures $corner vref] $nominal $vdsat]
+        dict set headrooms $corner $headroom
+        say [format "  %-8s %8.4f %8.4f %10.4f %10.4f" $corner [node3_headroom $drains $nominal $nominal $vdsat] $headroom \
+            [expr {[block $results $corner v3_cal] - [block $results $corner vdsat_m0_cal]}] \
+            [expr {[block $results $corner v3_run] - [block $results $corner vdsat_m0_run]}]]
+    }
+    dict for {corner headroom} $headrooms {
+        check "M0 headroom at node 3 with the diode's VREF, $corner" $headroom >= $sat_margin V
     }
 }
 
@@ -142,7 +241,6 @@ proc ::hand::section_window {results} {
     variable sigma_count
     variable sat_margin
     variable loop_ratio
-    variable ref_headroom
     variable figures
     set i0 [dict get $params i0]
     set share [expr {1.0 - $m0_share}]
@@ -177,24 +275,23 @@ proc ::hand::section_window {results} {
     }
 
     say ""
-    say "Trim window: low end VREF + Vdsat(M2) + [format %.2f $sat_margin] V, high end Ron(S4) gm1 <= $loop_ratio or VDD - [format %.2f $ref_headroom] V for the pfet reference"
+    say "Trim window: low end the diode's VREF + Vdsat(M2) + [format %.2f $sat_margin] V, high end Ron(S4) gm1 <= $loop_ratio or the reference's room"
     say [format "  M0 spread at tt: %.0f sigma of the cell and the VBN copy together %.2f %% of I0, scaled by gm/I at the other corners, plus the mirror error" \
         $sigma_count [expr {$sigma_count * hypot([dict get $figures sigma_m0], [dict get $figures sigma_copy]) * $m0_share * 100}]]
     dict for {corner settings} $corners {
         set table [table $results $corner]
         set hs [column $table h]
-        set vdd [dict get $settings vdd]
         set vdsat [dict get $figures $corner vdsat2]
 
         # place the low end at M2 saturation
-        set low_hold [expr {$vref + $vdsat + $sat_margin}]
+        set low_hold [expr {[dict get $figures $corner vref] + $vdsat + $sat_margin}]
         set low [expr {[at $hs [column $table i_m1] $low_hold] / $i0}]
 
-        # place the high end by S4 against gm1, then the reference headroom
+        # place the high end by S4 against gm1, then the reference's room
         set products [times [column $table ron_s4] [column $table gm_m1]]
         set loop_hold [crossing $hs $products $loop_ratio $low_hold]
         if {$loop_hold eq {}} { set loop_hold [lindex $hs end] }
-        set high_hold [expr {min($loop_hold, $vdd - $ref_headroom)}]
+        set high_hold [expr {min($loop_hold, [dict get $figures $corner room])}]
         set high [expr {[at $hs [column $table i_m1] $high_hold] / $i0}]
         dict set figures $corner window [list $low $high]
 
@@ -282,6 +379,7 @@ proc ::hand::section_switches {results} {
     set m2 [sigma [dict get $mm nm2]]
     set common [expr {sqrt($m6 ** 2 + $m3 ** 2 + $m2 ** 2)}]
     set per_source [expr {hypot($cascode, $switch)}]
+    dict set figures node_sigmas [dict create switch $switch m3 $m3 m2 $m2]
 
     # find the systematic step over the cells' H and OUTP low or high
     say "  Systematic V3 in calibration against operation, over the cells' H and OUTP at VDD - 0.55 V or VDD:"
@@ -356,9 +454,10 @@ proc ::hand::section_hold {results} {
     say [format "Ch, cap_mim_m3_1 %g x %g um, %.0f um2" [dict get $params ch_w] [dict get $params ch_l] $area]
     foreach corner [dict keys $corners] {
         set cap [value $results $corner c_hold]
-        say [format "  %-8s Ch %.0f fF, %.2f fF/um2 over the drawn area; X node %.0f fF of devices + %.0f fF wiring" $corner \
+        set switches [x_load [dict get $results $corner xload] $corner]
+        say [format "  %-8s Ch %.0f fF, %.2f fF/um2 over the drawn area; X node %.0f fF of %.0f S4 and M2 + %.0f fF wiring" $corner \
             [expr {$cap * 1e15}] [expr {$cap / $area * 1e15}] [expr {[value $results $corner c_x] * 1e15}] \
-            [expr {$x_wiring * 1e15}]]
+            $switches [expr {$x_wiring * 1e15}]]
     }
 
     # sum kT/C, injection and slot at every corner
@@ -506,7 +605,7 @@ proc ::hand::section_hold {results} {
         say [format "      %.2f V short of VDD, so it spends no time there; a gap in the round would give X no sink again." \
             [expr {$vdd - $last - $drift}]]
     }
-    say [format "      A drift by the whole window, %.1f %% of I0 at ff 125 C where the reference headroom and not a cell sets its top," \
+    say [format "      A drift by the whole window, %.1f %% of I0 at ff 125 C where the reference's room and not a cell sets its top," \
         [expr {$wide / $i0 * 100}]]
     say [format "      would move X %.2f V and rest it at VDD %.1f ns a slot, %.0f ns in a hold." \
         [expr {$wide * $x_alone / $cx}] [expr {$wide_rail * 1e9}] [expr {$count * $wide_rail * 1e9}]]
@@ -522,6 +621,205 @@ proc ::hand::section_hold {results} {
     }
 }
 
+# Judge the bias legs' headroom, the reference's room and its output resistance
+proc ::hand::section_bias {results} {
+    variable params
+    variable corners
+    variable bias_corners
+    variable bias_devices
+    variable sat_margin
+    variable m0_share
+    variable spread_limit
+    variable reference_share
+    variable figures
+    set i0 [dict get $params i0]
+    set names [dict keys $corners]
+
+    say ""
+    say "Bias at IREF = I0, lines from hand/bias.sp, V"
+    say [format "  %-8s %7s %7s %7s %7s %7s %7s %7s" corner VGP VPC VCAS VCASL VG2 VBN VREF]
+    foreach corner $names {
+        say [format "  %-8s %7.3f %7.3f %7.3f %7.3f %7.3f %7.3f %7.3f" $corner \
+            {*}[lmap name {vgp vpc vcas vcasl vg2 vbn vref_diode} { block $results $corner $name }]]
+    }
+    say "Vds - Vdsat of every bias device that is not a diode, V"
+    say [format "  %-6s %-30s %s   %s" device role [join [lmap name $names { format %8s $name }] " "] "ss Vds/Vdsat"]
+    set margins {}
+    foreach {key device role} $bias_devices {
+        set row {}
+        foreach corner $names {
+            set margin [saturation_margin [block $results $corner vds_$key] [block $results $corner vdsat_$key]]
+            dict lappend margins $corner $device $margin
+            lappend row [format %+8.3f $margin]
+        }
+        say [format "  %-6s %-30s %s   %.3f/%.3f" $device $role [join $row " "] \
+            [expr {abs([block $results ss vds_$key])}] [expr {abs([block $results ss vdsat_$key])}]]
+    }
+    say "  Diodes (the IREF input, the mirror's input, the VPC diode, M6, M6L, M3 and VREF) are left out."
+    say "  In the block, V3 of cell 1 in operation at full scale against cell 0 in calibration, and node 4 against VREF, mV:"
+    say "  [join [lmap corner $names { format {%s %+.2f, %+.2f} $corner \
+        [expr {([block $results $corner v3_run] - [block $results $corner v3_cal]) * 1e3}] \
+        [expr {([block $results $corner v4_run] - [block $results $corner vref_diode]) * 1e3}] }] {; }]"
+    foreach corner $bias_corners {
+        lassign [least_margin [dict get $margins $corner]] device margin
+        check "bias devices saturated, $corner, least $device" $margin >= $sat_margin V
+    }
+
+    # hold the cells' H against the reference
+    say ""
+    say "Reference into X over the cells' needed H. Sigma of H is M0's sigma over gm1, scaled by gm/I as in the window;"
+    say "the reference's drop over that H range adds sigma of H times the drop over the range to each cell."
+    say [format "  %-8s %15s %8s %10s %9s %9s %10s" corner "cells' H/V" room/V sigmaH/mV drop/nA R/MOhm added/%]
+    set added {}
+    foreach corner $names {
+        lassign [dict get $figures $corner cells] first last
+        set table [dict get $results $corner reference]
+        set drop [reference_drop [column $table h] [column $table i_ref] $first $last]
+        set span [expr {$last - $first}]
+        set scale [expr {[dict get $figures $corner gm_ratio] / [dict get $figures tt gm_ratio]}]
+        set sigma_hold [expr {[dict get $figures sigma_m0] * $scale * $m0_share * $i0 / [dict get $figures $corner gm1]}]
+        dict set added $corner [added_spread $sigma_hold $drop $span $i0]
+        set resistance [expr {$drop == 0.0 ? "inf" : [format %.1f [expr {$span / abs($drop) / 1e6}]]}]
+        say [format "  %-8s %6.3f .. %.3f %8.3f %10.1f %9.3f %9s %10.4f" $corner $first $last \
+            [dict get $figures $corner room] [expr {$sigma_hold * 1e3}] [expr {$drop * 1e9}] $resistance \
+            [dict get $added $corner]]
+    }
+    foreach corner $bias_corners {
+        check "cells' H within the reference's room, $corner" [lindex [dict get $figures $corner cells] 1] \
+            <= [dict get $figures $corner room] V
+    }
+    foreach corner {ss tt} {
+        check "reference output resistance adds to cal_spread, $corner" [dict get $added $corner] \
+            <= [expr {$reference_share * $spread_limit}] %
+    }
+}
+
+# Judge the reference legs and the divider against the DNL row, and the LSB sources' node 3
+proc ::hand::section_split {results} {
+    variable params
+    variable corners
+    variable node_corners
+    variable sigma_count
+    variable common_sigmas
+    variable source_sigmas
+    variable dnl_limit
+    variable dv3_limit
+    variable spread_limit
+    variable lsb_units
+    variable copies
+    variable figures
+    set legs [dict get $params pm_units]
+
+    # take the unit sigmas from the tt_mm copies
+    set units [dict get $results mm i_unit]
+    set unit_sigma [expr {[sigma $units] / [mean $units]}]
+    set dividers [dict get $results mm i_divider]
+    set divider_sigma [expr {[sigma $dividers] / [mean $dividers]}]
+    set leg_units [dict get $legs x]
+    if {[dict get $legs xl] != $leg_units} {
+        error "params: the X and XL legs differ, [dict get $legs x] and [dict get $legs xl] units"
+    }
+    set leg_sigma [expr {$unit_sigma / sqrt($leg_units)}]
+    set gain_sigma [expr {sqrt(2.0) * $leg_sigma}]
+    set carry [carry_sigma $unit_sigma $leg_units $lsb_units $divider_sigma]
+    set legs_part [expr {($lsb_units - 1) * $gain_sigma}]
+    set step [step_sigma $divider_sigma [expr {$lsb_units - 1}]]
+
+    say ""
+    say "Reference legs and LSB divider, mismatch from tt_mm, $copies copies each"
+    say [format "  pfet unit %g/%g with its cascode %g/%g, %.3f uA: sigma %.3f %% of its current" \
+        [dict get $params pm_w] [dict get $params pm_l] [dict get $params pc_w] [dict get $params pc_l] \
+        [expr {[mean $units] * 1e6}] [expr {$unit_sigma * 100}]]
+    say [format "  X and XL legs of %g units: sigma %.3f %% each; their difference e, the LSB segment's gain against the cells: sigma %.3f %%" \
+        $leg_units [expr {$leg_sigma * 100}] [expr {$gain_sigma * 100}]]
+    say [format "  divider unit %g/%g, %.3f uA: sigma %.3f %% of its current, one LSB" \
+        [dict get $params unit_w] [dict get $params unit_l] [expr {[mean $dividers] * 1e6}] [expr {$divider_sigma * 100}]]
+    say [format "  Carry 15 to 16, %d e plus the dumped unit: sigma %.4f LSB (legs %.4f, dumped unit %.4f), %.0f sigma %.3f LSB" \
+        [expr {$lsb_units - 1}] $carry $legs_part $divider_sigma $sigma_count [expr {$sigma_count * $carry}]]
+    set cell [expr {$spread_limit / 100.0 * $lsb_units}]
+    say [format "  The carry 127 to 128 adds one calibrated cell's error; a cell at cal_spread's %.2f %% (%.3f LSB) makes it %.0f sigma %.3f LSB." \
+        $spread_limit $cell $sigma_count [expr {$sigma_count * hypot($carry, $cell)}]]
+    say [format "  Step 7 to 8, eight units against seven: sigma %.4f LSB, %.0f sigma %.3f LSB" \
+        $step $sigma_count [expr {$sigma_count * $step}]]
+    check "reference legs and dumped unit at the carries, $sigma_count sigma" [expr {$sigma_count * $carry}] <= $dnl_limit LSB
+    check "divider step 7 to 8, $sigma_count sigma" [expr {$sigma_count * $step}] <= $dnl_limit LSB
+
+    # find the LSB sources' node 3 step
+    say ""
+    say "LSB sources: DIV against ICALL and V3 of the source in operation against calibration, mV, at full scale and at LSB code 0"
+    say [format "  %-8s %19s %19s" corner DIV-ICALL V3op-V3cal]
+    set judged_steps {}
+    foreach corner [dict keys $corners] {
+        set steps {}
+        set offsets {}
+        foreach code {full zero} {
+            lappend offsets [expr {[block $results $corner div_$code] - [block $results $corner icall_$code]}]
+            lappend steps [expr {[block $results $corner n3a_$code] - [block $results $corner n3b_$code]}]
+        }
+        set judged [expr {$corner in $node_corners}]
+        if {$judged} { lappend judged_steps {*}$steps }
+        say [format "  %-8s %+8.2f %+8.2f   %+8.2f %+8.2f%s" $corner {*}[lmap value [concat $offsets $steps] { expr {$value * 1e3}}] \
+            [expr {$judged ? "" : "   not a node_voltage corner"}]]
+    }
+    set systematic [worst_magnitude $judged_steps]
+
+    # put M6L and the divider's Vgs mismatch beside M3 and M2L
+    set slope [expr {[block $results tt gm_unit] / [block $results tt id_unit]}]
+    set unit_volts [expr {$divider_sigma / $slope}]
+    set m6l_units [dict get $params m6l_m]
+    set m6l [expr {$unit_volts / sqrt($m6l_units)}]
+    set divider [expr {$unit_volts / sqrt($lsb_units)}]
+    set node [dict get $figures node_sigmas]
+    set common [expr {sqrt($m6l ** 2 + $divider ** 2 + [dict get $node m3] ** 2 + [dict get $node m2] ** 2)}]
+    set switch [dict get $node switch]
+    set expected [node_budget $systematic $common $switch $common_sigmas $source_sigmas]
+    say [format "  Node 3 budget of the LSB sources: a unit's Vgs sigma %.2f mV (gm/I %.1f /V at tt)" [expr {$unit_volts * 1e3}] $slope]
+    say [format "    common: M6L, %g units, %.2f mV; divider, %d units, %.2f mV; M3 %.2f mV; M2L as M2 %.2f mV; together %.2f mV" \
+        $m6l_units [expr {$m6l * 1e3}] $lsb_units [expr {$divider * 1e3}] [expr {[dict get $node m3] * 1e3}] \
+        [expr {[dict get $node m2] * 1e3}] [expr {$common * 1e3}]]
+    say [format "    per source: the operating switch against S3 %.2f mV; systematic, worst of %s %.2f mV" \
+        [expr {$switch * 1e3}] [join $node_corners {, }] [expr {$systematic * 1e3}]]
+    check "node_voltage expected worst of 40 samples, LSB sources" $expected <= $dv3_limit mV 1e3
+}
+
+# Judge the loads' full-scale level and the headroom under it
+proc ::hand::section_loads {results} {
+    variable params
+    variable corners
+    variable bias_corners
+    variable divider_units
+    variable sat_margin
+
+    say ""
+    say [format "Loads, res_high_po %g/%g a side, at full scale: cell 1 and 14 ideal cells of I0 and all four bits on OUTP" \
+        [dict get $params load_w] [dict get $params load_l]]
+    say "Res corners: ss high, ff low; the kit's temperature coefficient applies."
+    say [format "  %-8s %8s %8s %7s %7s %8s %8s %13s %8s %14s" corner R/Ohm I/uA OUTP/V OUTN/V swing/V node4/V "M4 Vds/Vdsat" M4/V "least unit/V"]
+    set least {}
+    foreach corner [dict keys $corners] {
+        set vdd [dict get $corners $corner vdd]
+        set outp [block $results $corner outp_full]
+        set current [block $results $corner i_load]
+        set m4 [saturation_margin [block $results $corner vds_m4] [block $results $corner vdsat_m4]]
+        set margins {}
+        foreach {key device} $divider_units {
+            lappend margins $device [saturation_margin [block $results $corner vds_$key] [block $results $corner vdsat_$key]]
+        }
+        lassign [least_margin $margins] device margin
+        dict set least $corner [list $m4 $device $margin]
+        say [format "  %-8s %8.0f %8.1f %7.3f %7.3f %8.3f %8.4f %6.3f/%.3f %8.3f %9.3f %s" $corner \
+            [expr {($vdd - $outp) / $current}] [expr {$current * 1e6}] $outp [block $results $corner outn_full] \
+            [expr {[block $results $corner outn_full] - $outp}] [block $results $corner v4_run] \
+            [block $results $corner vds_m4] [block $results $corner vdsat_m4] $m4 $margin $device]
+    }
+    say "  M5 and the units under OUTN see the same at code 0. The units' drains sit below OUTP by their steering switch."
+    foreach corner $bias_corners {
+        lassign [dict get $least $corner] m4 device margin
+        check "M4 headroom at full scale, $corner" $m4 >= $sat_margin V
+        check "divider units under the steering pairs at full scale, $corner, least $device" $margin >= $sat_margin V
+    }
+}
+
 proc ::hand::main {} {
     variable root
     variable corners
@@ -534,30 +832,39 @@ proc ::hand::main {} {
     set params [read_params [file join design params.tcl]]
     read_limits [file join signoff dac8.limits.toml]
     set build [file join build hand]
+    set holdcap [file join build spice holdcap.spice]
+    if {![file isfile $holdcap]} { error "no $holdcap for hand/bias.sp: run make all first" }
 
     set jobs {}
     dict for {name corner} $corners {
         set folder [file join $build $name]
         prepare_run $folder $name $corner $params
         lappend jobs [list $folder [file join $root hand char.sp]]
+        set folder [file join $build $name block]
+        prepare_run $folder $name $corner $params
+        lappend jobs [list $folder [file join $root hand bias.sp]]
     }
     set folder [file join $build mm]
     prepare_run $folder mm $mismatch $params
     lappend jobs [list $folder [file join $root hand mm.sp]]
-    puts "running ngspice in $build: [join [dict keys $corners]] and mm, two at a time"
+    puts "running ngspice in $build: char.sp and bias.sp at [join [dict keys $corners]], and mm, two at a time"
     set start [clock milliseconds]
     run_decks $jobs
     puts [format "ngspice done in %.1f s" [expr {([clock milliseconds] - $start) / 1e3}]]
     set results [collect $build]
 
     set lines {}
-    say "dac8 hand analysis, written by hand/hand.tcl from design/params.tcl and ngspice runs of hand/char.sp and hand/mm.sp"
-    say [format "I0 %.1f uA, VREF %.3f V; corners tt 1.8 V 27 C, ss 1.62 V 125 C, ff 1.98 V -40 C and 125 C" \
+    say "dac8 hand analysis, written by hand/hand.tcl from design/params.tcl and ngspice runs of hand/char.sp, hand/bias.sp and hand/mm.sp"
+    say [format "I0 %.1f uA, VREF %.3f V in the cell figures; corners tt 1.8 V 27 C, ss 1.62 V 125 C, ff 1.98 V -40 C and 125 C" \
         [expr {[dict get $params i0] * 1e6}] [dict get $params vref]]
+    section_reference $results
     section_m0 $results
     section_window $results
     section_switches $results
     section_hold $results
+    section_bias $results
+    section_split $results
+    section_loads $results
 
     set failed [failures]
     variable checks

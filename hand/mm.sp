@@ -66,6 +66,11 @@ xc7 n3 vbn ref vcas g2 out x vdd tencopies
 xc8 n3 vbn ref vcas g2 out x vdd tencopies
 xc9 n3 vbn ref vcas g2 out x vdd tencopies
 
+* Copy one unit of the pfet mirror with its cascode and one divider unit,
+* with their shared gates. They come after the devices above, so that the
+* kit's draws for those stay as they were.
+.include units.inc
+
 .control
 option numdgt=7
 op

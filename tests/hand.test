@@ -18,6 +18,14 @@ set folder [file join build hand test tt]
 ::hand::run_decks [list [list $folder [file join $root hand char.sp]]]
 set tt [::hand::parse_values [file join $folder ngspice.out] $::hand::scalar_names]
 
+puts "hand.test: running ngspice at tt for the block's operating points"
+set block_folder [file join build hand test tt block]
+::hand::prepare_run $block_folder tt [dict get $::hand::corners tt] $params
+::hand::run_decks [list [list $block_folder [file join $root hand bias.sp]]]
+set block [::hand::parse_values [file join $block_folder ngspice.out] [::hand::block_values]]
+set reference [::hand::parse_table [file join $folder xsweep.dat] $::hand::reference_columns]
+set xload [::hand::parse_values [file join $folder ngspice.out] $::hand::xload_names]
+
 proc ratio {hand measured} {
     return [expr {abs($hand / $measured - 1.0)}]
 }
@@ -185,10 +193,10 @@ test hand-4.5 {leakage between two offsets follows a log scale} -body {
 
 # Read the limits from the specification
 
-test hand-5.1 {the project's limits file gives droop, node_voltage and cal_spread} -body {
+test hand-5.1 {the project's limits file gives droop, node_voltage, cal_spread and dnl} -body {
     ::hand::read_limits [file join signoff dac8.limits.toml]
-    list $::hand::droop_limit [format %.3g $::hand::dv3_limit] $::hand::spread_limit
-} -result {0.1 0.01 0.25}
+    list $::hand::droop_limit [format %.3g $::hand::dv3_limit] $::hand::spread_limit $::hand::dnl_limit
+} -result {0.1 0.01 0.25 0.5}
 
 test hand-5.2 {a test file's rows are found whatever their order} -body {
     list [::hand::spec_limit [file join $cases hand_limits_good.toml] droop] \
@@ -214,6 +222,175 @@ test hand-5.6 {a row given twice stops the analysis} -body {
 test hand-5.7 {a row in another unit stops the analysis} -body {
     ::hand::read_limits [file join $cases hand_limits_unit.toml]
 } -returnCodes error -match glob -result {row node_voltage in * is in V, not mV}
+
+test hand-5.8 {a limits file without the dnl row stops the analysis} -body {
+    ::hand::read_limits [file join $cases hand_limits_good.toml]
+} -returnCodes error -match glob -result {no row dnl in *}
+
+# Compare the X sweep's copy with the block and read the sizes
+
+puts "hand.test: block and sizes"
+
+test hand-6.1 {the X sweep's copy of the reference matches the block's X leg at tt within 5 mV} -body {
+    set x [dict get $block x_cal]
+    set copy [::hand::at [dict get $reference h] [dict get $reference vds_cx] $x]
+    puts [format "  X leg cascode Vds at X %.3f V: copy %.4f V, block %.4f V" $x $copy [dict get $block vds_cx]]
+    expr {abs($copy - [dict get $block vds_cx]) < 5e-3}
+} -result 1
+
+test hand-6.2 {char.sp multiplies both S4 devices of X's load alike} -body {
+    ::hand::x_load $xload tt
+} -result 18.0
+
+test hand-6.3 {unequal multipliers of X's load stop the analysis} -body {
+    ::hand::x_load {xload_n 18.0 xload_p 1.0} tt
+} -returnCodes error -match glob -result {char.sp at tt: X's S4 load has 18.0 nfets but 1.0 pfets}
+
+test hand-6.4 {a list of names and counts is a size and is spelled out for ngspice} -body {
+    list [::hand::counts {in 20 x 20 m3 2}] [string match "*.param pm_units_m3=2\n*" \
+        [::hand::spice_params {i0 32e-6 pm_units {in 20 m3 2}}]]
+} -result {1 1}
+
+test hand-6.5 {a list with a count missing or not a number is not a size} -body {
+    list [::hand::counts {in 20 x}] [::hand::counts {in twenty}] [::hand::counts {}]
+} -result {0 0 0}
+
+# Feed the new parsers bad input
+
+puts "hand.test: block, X sweep and unit parsers"
+
+test hand-7.1 {the block's values parse} -body {
+    dict get [::hand::parse_values [file join $cases hand_block_good.out] [::hand::block_values]] vds_m4
+} -result 0.81199002
+
+test hand-7.2 {a missing block value stops the parser} -body {
+    ::hand::parse_values [file join $cases hand_block_missing.out] [::hand::block_values]
+} -returnCodes error -match glob -result {*no value for vdsat_p6}
+
+test hand-7.3 {a garbled block value stops the parser} -body {
+    ::hand::parse_values [file join $cases hand_block_garbled.out] [::hand::block_values]
+} -returnCodes error -match glob -result {*garbled value for vds_m4: 8.1199002e-0l}
+
+test hand-7.4 {a missing block output stops the parser} -body {
+    ::hand::parse_values [file join $cases hand_block_absent.out] [::hand::block_values]
+} -returnCodes error -match glob -result {couldn't open*}
+
+test hand-7.5 {a good X sweep parses} -body {
+    set table [::hand::parse_table [file join $cases hand_xsweep_good.dat] $::hand::reference_columns]
+    list [llength [dict get $table h]] [lindex [dict get $table vds_cx] end]
+} -result {12 0.05}
+
+test hand-7.6 {an X sweep without a column stops the parser} -body {
+    ::hand::parse_table [file join $cases hand_xsweep_missing.dat] $::hand::reference_columns
+} -returnCodes error -match glob -result {*no column vdsat_cx}
+
+test hand-7.7 {a garbled X sweep value stops the parser} -body {
+    ::hand::parse_table [file join $cases hand_xsweep_garbled.dat] $::hand::reference_columns
+} -returnCodes error -match glob -result {*garbled value 3.2O00000e-01*}
+
+test hand-7.8 {too few unit copies stop the parser} -body {
+    list [catch {::hand::parse_matching [file join $cases hand_mm_units_short.out] {v\.xu[0-9]+\.vpu#branch} 100} vpu] \
+        [catch {::hand::parse_matching [file join $cases hand_mm_units_short.out] {v\.xu[0-9]+\.vdu#branch} 100} vdu] \
+        [string match {*3 values match*100 expected} $vpu] [string match {*2 values match*100 expected} $vdu]
+} -result {1 1 1 1}
+
+test hand-7.9 {a corner output without X's load multipliers stops the parser} -body {
+    ::hand::parse_values [file join $cases hand_values_good.out] $::hand::xload_names
+} -returnCodes error -match glob -result {*no value for xload_n}
+
+# Judge the bias, the reference, the split and the loads
+
+puts "hand.test: bias, reference, split and load bounds"
+
+test hand-8.1 {least margin in both orders} -body {
+    list [::hand::least_margin {XC6 0.012 XPX 0.175 XCX 0.534}] [::hand::least_margin {XCX 0.534 XPX 0.175 XC6 0.012}]
+} -result {{XC6 0.012} {XC6 0.012}}
+
+test hand-8.2 {a pfet margin just past 0.1 V fails and just inside passes} -body {
+    # pfets report Vds and Vdsat with either sign
+    list [::hand::check "bias, inside" [lindex [::hand::least_margin [list XP6 [::hand::saturation_margin -0.3 -0.1999] \
+        XC6 [::hand::saturation_margin 0.5 0.2]]] 1] >= 0.1 V] \
+        [::hand::check "bias, past" [lindex [::hand::least_margin [list XP6 [::hand::saturation_margin -0.3 -0.2001] \
+        XC6 [::hand::saturation_margin 0.5 0.2]]] 1] >= 0.1 V]
+} -result {1 0}
+
+test hand-8.3 {an empty or odd margin list is an error} -body {
+    list [catch {::hand::least_margin {}}] [catch {::hand::least_margin {XC6}}] [catch {::hand::least_margin {XC6 nan}}]
+} -result {1 1 1}
+
+test hand-8.4 {node 3 headroom takes the lowest drain in both orders and moves with VREF} -body {
+    list [format %.4f [::hand::node3_headroom {0.43 0.41 0.42} 0.44 0.45 0.28]] \
+        [format %.4f [::hand::node3_headroom {0.42 0.43 0.41} 0.44 0.45 0.28]]
+} -result {0.1200 0.1200}
+
+test hand-8.5 {node 3 headroom just past 0.1 V fails} -body {
+    list [::hand::check "headroom, inside" [::hand::node3_headroom {0.43 0.4101} 0.44 0.45 0.30] >= 0.1 V] \
+        [::hand::check "headroom, past" [::hand::node3_headroom {0.43 0.4099} 0.44 0.45 0.30] >= 0.1 V]
+} -result {1 0}
+
+test hand-8.6 {the reference's room is where the lesser of cascode and mirror meets the margin, in both orders} -body {
+    set xs {0.8 0.9 1.0 1.1 1.2}
+    list [format %.3f [::hand::reference_room $xs {0.4 0.3 0.2 0.1 0.0} {0.3 0.3 0.3 0.3 0.3} 0.1]] \
+        [format %.3f [::hand::reference_room $xs {0.3 0.3 0.3 0.3 0.3} {0.4 0.3 0.2 0.1 0.0} 0.1]]
+} -result {1.100 1.100}
+
+test hand-8.7 {cells' H just past the reference's room fails} -body {
+    set room [::hand::reference_room {0.8 0.9 1.0 1.1 1.2} {0.4 0.3 0.2 0.1 0.0} {0.3 0.3 0.3 0.3 0.3} 0.1]
+    list [::hand::check "room, inside" 1.0999 <= $room V] [::hand::check "room, past" 1.1001 <= $room V]
+} -result {1 0}
+
+test hand-8.8 {a reference short of room at the sweep's start has the start as its room, one never short the end} -body {
+    list [::hand::reference_room {0.4 0.5 0.6} {0.05 0.04 0.03} {0.3 0.3 0.3} 0.1] \
+        [::hand::reference_room {0.4 0.5 0.6} {0.5 0.4 0.3} {0.3 0.3 0.3} 0.1]
+} -result {0.4 0.6}
+
+test hand-8.9 {the reference's drop over the cells' H just past 0.05 % of I0 fails} -body {
+    # 17 mV sigma over 0.2 V at 32 uA: a drop of 0.05 * 0.2 * 32e-6 / (100 * 0.017) A is the limit
+    set limit [expr {0.05 * 0.2 * 32e-6 / (100 * 0.017)}]
+    set xs {0.7 0.8 0.9 1.0}
+    set verdicts {}
+    foreach {label factor} {inside 0.999 past 1.001} {
+        set drop [expr {$factor * $limit}]
+        set currents [list 31e-6 [expr {31e-6 - $drop / 2}] [expr {31e-6 - $drop}] [expr {31e-6 - 1.5 * $drop}]]
+        set measured [::hand::reference_drop $xs $currents 0.7 0.9]
+        lappend verdicts [::hand::check "reference, $label" [::hand::added_spread 0.017 $measured 0.2 32e-6] <= 0.05 %]
+    }
+    set verdicts
+} -result {1 0}
+
+test hand-8.10 {carry DNL from the legs and the dumped unit just past 0.5 LSB fails} -body {
+    # 4 sigma of hypot(15 e, 1 %) is 0.5 LSB at this unit sigma for 20-unit legs
+    set unit [expr {sqrt(0.125 ** 2 - 0.01 ** 2) / (15 * sqrt(2.0 / 20))}]
+    list [::hand::check "carry, inside" [expr {4 * [::hand::carry_sigma [expr {0.999 * $unit}] 20 16 0.01]}] <= 0.5 LSB] \
+        [::hand::check "carry, past" [expr {4 * [::hand::carry_sigma [expr {1.001 * $unit}] 20 16 0.01]}] <= 0.5 LSB]
+} -result {1 0}
+
+test hand-8.11 {the step 7 to 8 just past 0.5 LSB fails} -body {
+    set unit [expr {0.5 / (4 * sqrt(15))}]
+    list [::hand::check "step, inside" [expr {4 * [::hand::step_sigma [expr {0.999 * $unit}] 15]}] <= 0.5 LSB] \
+        [::hand::check "step, past" [expr {4 * [::hand::step_sigma [expr {1.001 * $unit}] 15]}] <= 0.5 LSB]
+} -result {1 0}
+
+test hand-8.12 {LSB node 3 estimate just past 10 mV fails} -body {
+    # 2.2 sigma of 0.6 mV and 2.5 sigma of 0.6 mV leave 7.18 mV for the systematic step
+    list [::hand::check "LSB node_voltage, inside" [::hand::node_budget -7.17e-3 0.6e-3 0.6e-3 2.2 2.5] <= 10e-3 mV 1e3] \
+        [::hand::check "LSB node_voltage, past" [::hand::node_budget 7.19e-3 0.6e-3 0.6e-3 2.2 2.5] <= 10e-3 mV 1e3]
+} -result {1 0}
+
+test hand-8.13 {M4 and the least divider unit at full scale just past 0.1 V fail, the unit in both orders} -body {
+    set inside [list XU3 [::hand::saturation_margin 0.3101 0.21] XU0 [::hand::saturation_margin 0.5 0.21]]
+    set past [list XU0 [::hand::saturation_margin 0.5 0.21] XU3 [::hand::saturation_margin 0.3099 0.21]]
+    list [::hand::check "M4, inside" [::hand::saturation_margin 0.3501 0.25] >= 0.1 V] \
+        [::hand::check "M4, past" [::hand::saturation_margin 0.3499 0.25] >= 0.1 V] \
+        [::hand::check "units, inside" [lindex [::hand::least_margin $inside] 1] >= 0.1 V] \
+        [::hand::check "units, past" [lindex [::hand::least_margin $past] 1] >= 0.1 V] \
+        [lindex [::hand::least_margin $past] 0]
+} -result {1 0 1 0 XU3}
+
+test hand-8.14 {the LSB sources' systematic step is the largest magnitude, in both orders} -body {
+    list [::hand::worst_magnitude {0.3e-3 -1.0e-3 0.9e-3}] [::hand::worst_magnitude {-1.0e-3 0.9e-3 0.3e-3}] \
+        [catch {::hand::worst_magnitude {}}]
+} -result {0.001 0.001 1}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

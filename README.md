@@ -10,21 +10,23 @@ calibrated source. Each cell trims its own current against a shared
 reference through a hold capacitor, so that the cells match to far better
 than their transistors do.
 
-The project is at its first step. The MSB unit cell `unitcell_msb` and the
-hold capacitor `holdcap` are drawn and pass DRC, LVS and extraction, the hand
-analysis sizes the calibrated cell, and a cell-level bench runs one
-calibration slot at every corner. The bias, the LSB split, the loads, the
-array and the whole block follow. What is not met or not built yet is listed
+The MSB unit cell `unitcell_msb` and the hold capacitor `holdcap` are drawn
+and pass DRC, LVS and extraction, and the hand analysis sizes the calibrated
+cell. The whole block has a hand-written schematic, `leaf/dac8.spice`, with
+its bias, LSB split and loads, and the matched bench judges it on the
+schematic against the cal_spread, inl, dnl and node_voltage rows over 40
+mismatch samples at each corner. The array, the guard rings, the bias layout
+and the whole block layout follow. What is not met or not built yet is listed
 in `signoff/pending`.
 
 ## Setting up
 
 You need Magic 8.3, ngspice 42 or newer, Netgen, KLayout, Tcl 8.6 with
-tcllib, Python 3, and the sky130A process kit under `$PDK_ROOT`. You also
-need `signoff`, the sign-off tool that judges what the project builds. The
-project never edits or wraps it. Its last line is the verdict, and only
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
-is listed in `signoff/pending`.
+tcllib, Python 3 with numpy and pytest, and the sky130A process kit under
+`$PDK_ROOT`. You also need `signoff`, the sign-off tool that judges what
+the project builds. The project never edits or wraps it. Its last line is
+the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that every failing item is listed in `signoff/pending`.
 
 Two commands do everything:
 
@@ -90,17 +92,51 @@ The layout is drawn by `leaf/unitcell_msb_draw.tcl`, which writes
 `leaf/unitcell_msb.mag`. The schematic `leaf/unitcell_msb.spice` is written
 by hand and is what LVS holds the layout to.
 
+## The block
+
+`leaf/dac8.spice` holds 16 unit cells with their hold capacitors (cell 15 is
+the spare), the calibration bias `calbias`, the LSB split `lsbsplit` with its
+steering pairs `swpair`, and the output loads `loads`. Each is a subcircuit
+in its own file in `leaf/`. No ideal element is used in any of them.
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V and ground |
+| IREF | input | reference current I0 = 32 uA, sunk into a diode-connected nfet |
+| D[15:0] | input | steering of MSB cell k, 1 to OUTP; D[15] is the spare's |
+| CAL[15:0] | input | 1 puts MSB cell k on ICAL; exactly one is high while the DAC runs |
+| SAMPLE | input | 1 closes S4 of the cell on ICAL and of the LSB source on its reference |
+| B[3:0] | input | LSB bits, 1 to OUTP |
+| LPH | input | 0: source A feeds the split and B calibrates; 1: the reverse |
+| OUTP, OUTN | output | outputs across the internal loads of about 1 kOhm to VDD |
+
+Every bias current is a copy of IREF through a pfet mirror of units of
+I0/20: the references into X and into the LSB pair's XL, the legs of M6
+(VCAS), M6L (VCASL, the divider's gate), M3 (I0/10) and the VBN copy. The
+legs into X, XL and the VBN copy are cascoded.
+VREF is a low-threshold nfet diode that takes the M3, M6 and M6L currents.
+
 ## Hand analysis and benches
 
 `tclsh hand/hand.tcl` runs its characterisation decks through ngspice at
 tt, ss and ff, checks every size in `design/params.tcl` against its bound and
-writes `hand/report.txt`. `benches/cellcal.sp` runs calibration slots of one
-cell with its hold capacitor, with the bias made in the testbench from ideal
-sources. It calibrates the cell with its M0 moved to both ends of the trim
-window and to the middle, and prints the held voltages and the worst error
-of the calibrated current. Run it alone with
+writes `hand/report.txt`.
+
+| bench | runs on | prints |
+|---|---|---|
+| `benches/matched.sp` | dac8, 40 mismatch samples at each corner | `spread_pct`, `inl_lsb`, `dnl_lsb`, `dv3_mv`, `inl_uncal_lsb` through `scripts/matched_post.py` |
+| `benches/cellcal.sp` | one unit cell with a testbench bias | held voltages and the worst calibrated error over the trim window |
+| `benches/handover.sp` | three unit cells | the output error across a CAL edge |
+
+The matched bench finds each source's held voltage from its closed loop with
+every other one held, adds the charge that one slot edge injects into each,
+then measures every source's operating current alone with the outputs held
+at VDD. `scripts/matched_post.py` runs the behavioural loop over all 256
+codes in each of the 32 states of a round (the cell under calibration
+replaced by the spare, either LSB source feeding). Run a bench alone with
 
 ```
+signoff sim signoff/dac8.toml matched --schematic --corner tt
 signoff sim signoff/dac8.toml cellcal --schematic
 ```
 
@@ -109,13 +145,14 @@ signoff sim signoff/dac8.toml cellcal --schematic
 | path | holds |
 |---|---|
 | `tcl/suwik/` | the package, one file per command, and `pkgIndex.tcl` |
-| `leaf/` | hand-drawn leaf layouts and their SPICE subcircuits |
+| `leaf/` | hand-drawn leaf layouts, their SPICE subcircuits and the block schematic |
 | `design/` | the build recipe `dac8.tcl` and the sizes in `params.tcl` |
 | `hand/` | the hand analysis and the report it prints |
 | `benches/` | ngspice decks, one per bench |
+| `scripts/` | the numpy post-processing of the matched bench |
 | `signoff/` | `dac8.toml`, the specification's `dac8.limits.toml`, and `pending` |
 | `doc/` | the design notes and `design_review.rst` |
-| `tests/` | tcltest cases, `tests/cases/` for inputs written here, `tests/faults/` for planted faults |
+| `tests/` | tcltest and pytest cases, `tests/cases/` for inputs written here, `tests/faults/` for planted faults |
 
 `build/` is never committed, and neither are GDS, waveforms, logs or
 extraction output.

@@ -375,7 +375,8 @@ step of 15 times that difference at every major carry. Before the mirror
 units grew from 4/2 to 6/3, the worst samples reached 0.31 LSB of DNL at ff,
 and before the diode legs lost their cascodes node_voltage reached 9.69 mV
 at ss, where the M6 leg's cascode sat in triode. The worst node_voltage
-records now are the cells steered to OUTN with OUTN at the full-scale level.
+records now fall on cells steered either way, at VDD and at the full-scale
+level alike, so mismatch sets the figure more than the output level does.
 The plan adds each source's wire-resistance shift to these figures, 1.8 to
 1.95 mV on the unit cell as first drawn (later review G1), which leaves
 about 0.4 mV at ff.

@@ -414,7 +414,11 @@ signoff's checks in ``make test`` on an 8-core machine.
      - 176 s of wall time, 575 s of CPU
    * - ``matched``, one sample on the block schematic
      - 40 s tt, 38 s ss, 52 s ff
-   * - ``signoff run signoff/dac8.toml`` whole, step 2
+   * - ``cellcal`` and ``handover`` at tt, extracted, step 2, beside ``.ci/run``
+     - 190 s and 89 s
+   * - ``.ci/run`` on a clean clone, step 2
+     - 14.9 min of wall time, 93 min of CPU
+   * - ``signoff run signoff/dac8.toml`` whole, step 2, beside other jobs
      - 22.8 min of wall time, 129 min of CPU
    * - ``tclsh hand/hand.tcl``, step 2
      - 85 s of wall time, 118 s of CPU

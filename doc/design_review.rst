@@ -423,7 +423,7 @@ with the real bias, wire resistance or any layout.
    * - B3
      - The plan adds each source's wire-resistance shift, 1.8 to 1.95 mV on
        the first-drawn cell (G1), to the Monte Carlo worst of node_voltage.
-       On the reviewed netlist the worst was 8.69 mV at ff, so the sum
+       On the netlist the reviewer ran, the worst was 8.69 mV at ff, so the sum
        fails unless the layout holds the shift under 1.3 mV. The largest
        common random term was the two-unit pfet leg of M3, about 1.16 mV
        of sigma at ff.

@@ -180,7 +180,7 @@ def generated():
 
 def write_cases():
     for name, text in generated().items():
-        path = CASES / f"matched_{name}.log"
+        path = CASES / f"matched_{name}.out"
         path.write_text(text)
         print(f"test_matched_post: wrote {path.relative_to(ROOT)}")
 
@@ -196,7 +196,7 @@ def run(*arguments, environment=None):
 
 
 def figures(case):
-    code, lines = run(CASES / f"matched_{case}.log")
+    code, lines = run(CASES / f"matched_{case}.out")
     assert code == 0, lines
     printed = [line.split(" = ") for line in lines if " = " in line]
     assert [name for name, _ in printed] == list(NAMES), lines
@@ -225,7 +225,7 @@ def close(value, expected):
 
 def test_cases_are_current():
     for name, text in generated().items():
-        assert (CASES / f"matched_{name}.log").read_text() == text, name
+        assert (CASES / f"matched_{name}.out").read_text() == text, name
 
 
 # Good logs
@@ -414,7 +414,7 @@ def test_round_includes_the_spare_state():
 
 
 def test_signoff_dir(tmp_path):
-    (tmp_path / "run.log").write_text((CASES / "matched_hand.log").read_text())
+    (tmp_path / "run.log").write_text((CASES / "matched_hand.out").read_text())
     code, lines = run(environment=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
     assert code == 0, lines
     assert f"matched_post: reading {tmp_path / 'run.log'}" in lines
@@ -468,11 +468,11 @@ def failure(*arguments, environment=None):
     ("negative_msb", "current -3.2e-05 is not positive"),
 ])
 def test_bad_log(case, message):
-    assert message in failure(CASES / f"matched_{case}.log")
+    assert message in failure(CASES / f"matched_{case}.out")
 
 
 def test_missing_file():
-    path = CASES / "matched_absent.log"
+    path = CASES / "matched_absent.out"
     assert not path.exists()
     assert "cannot read" in failure(path)
 
@@ -486,7 +486,7 @@ def test_signoff_dir_without_log(tmp_path):
 
 
 def test_two_arguments():
-    assert "at most one argument" in failure(CASES / "matched_ideal.log", CASES / "matched_hand.log")
+    assert "at most one argument" in failure(CASES / "matched_ideal.out", CASES / "matched_hand.out")
 
 
 if __name__ == "__main__":

@@ -27,24 +27,24 @@ vsampleedge sampleedge 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 15n 0 15.1n {vdd} 25n {vdd}
 vlphedge lphedge 0 pwl(0 0 10n 0 10.1n {vdd} 30n {vdd} 30.1n 0)
 
 * calibration lines, SAMPLE and LPH
-bcal0 cal0 0 v = abs(v(step)-100) < 0.5 ? v(caledge) : v(vdd)*(abs(v(step)-0+0.25) < 0.4)
-bcal1 cal1 0 v = abs(v(step)-100) < 0.5 ? v(caledge) : v(vdd)*(abs(v(step)-1+0.25) < 0.4)
-bcal2 cal2 0 v = abs(v(step)-100) < 0.5 ? v(caledge) : v(vdd)*(abs(v(step)-2+0.25) < 0.4)
-bcal3 cal3 0 v = abs(v(step)-100) < 0.5 ? v(caledge) : v(vdd)*(abs(v(step)-3+0.25) < 0.4)
-bcal4 cal4 0 v = abs(v(step)-100) < 0.5 ? v(caledge) : v(vdd)*(abs(v(step)-4+0.25) < 0.4)
-bcal5 cal5 0 v = abs(v(step)-100) < 0.5 ? v(caledge) : v(vdd)*(abs(v(step)-5+0.25) < 0.4)
-bcal6 cal6 0 v = abs(v(step)-100) < 0.5 ? v(caledge) : v(vdd)*(abs(v(step)-6+0.25) < 0.4)
-bcal7 cal7 0 v = abs(v(step)-100) < 0.5 ? v(caledge) : v(vdd)*(abs(v(step)-7+0.25) < 0.4)
-bcal8 cal8 0 v = abs(v(step)-100) < 0.5 ? v(caledge) : v(vdd)*(abs(v(step)-8+0.25) < 0.4)
-bcal9 cal9 0 v = abs(v(step)-100) < 0.5 ? v(caledge) : v(vdd)*(abs(v(step)-9+0.25) < 0.4)
-bcal10 cal10 0 v = abs(v(step)-100) < 0.5 ? v(caledge) : v(vdd)*(abs(v(step)-10+0.25) < 0.4)
-bcal11 cal11 0 v = abs(v(step)-100) < 0.5 ? v(caledge) : v(vdd)*(abs(v(step)-11+0.25) < 0.4)
-bcal12 cal12 0 v = abs(v(step)-100) < 0.5 ? v(caledge) : v(vdd)*(abs(v(step)-12+0.25) < 0.4)
-bcal13 cal13 0 v = abs(v(step)-100) < 0.5 ? v(caledge) : v(vdd)*(abs(v(step)-13+0.25) < 0.4)
-bcal14 cal14 0 v = abs(v(step)-100) < 0.5 ? v(caledge) : v(vdd)*(abs(v(step)-14+0.25) < 0.4)
-bcal15 cal15 0 v = abs(v(step)-100) < 0.5 ? v(caledge) : v(vdd)*(abs(v(step)-15+0.25) < 0.4 || abs(v(step)-15.75) < 0.4)
+bcal0 cal0 0 v = abs(v(step)-100) < 0.5 ? v(caledge) : v(vdd)*(abs(v(step)-0) < 0.5)
+bcal1 cal1 0 v = abs(v(step)-100) < 0.5 ? v(caledge) : v(vdd)*(abs(v(step)-1) < 0.5)
+bcal2 cal2 0 v = abs(v(step)-100) < 0.5 ? v(caledge) : v(vdd)*(abs(v(step)-2) < 0.5)
+bcal3 cal3 0 v = abs(v(step)-100) < 0.5 ? v(caledge) : v(vdd)*(abs(v(step)-3) < 0.5)
+bcal4 cal4 0 v = abs(v(step)-100) < 0.5 ? v(caledge) : v(vdd)*(abs(v(step)-4) < 0.5)
+bcal5 cal5 0 v = abs(v(step)-100) < 0.5 ? v(caledge) : v(vdd)*(abs(v(step)-5) < 0.5)
+bcal6 cal6 0 v = abs(v(step)-100) < 0.5 ? v(caledge) : v(vdd)*(abs(v(step)-6) < 0.5)
+bcal7 cal7 0 v = abs(v(step)-100) < 0.5 ? v(caledge) : v(vdd)*(abs(v(step)-7) < 0.5)
+bcal8 cal8 0 v = abs(v(step)-100) < 0.5 ? v(caledge) : v(vdd)*(abs(v(step)-8) < 0.5)
+bcal9 cal9 0 v = abs(v(step)-100) < 0.5 ? v(caledge) : v(vdd)*(abs(v(step)-9) < 0.5)
+bcal10 cal10 0 v = abs(v(step)-100) < 0.5 ? v(caledge) : v(vdd)*(abs(v(step)-10) < 0.5)
+bcal11 cal11 0 v = abs(v(step)-100) < 0.5 ? v(caledge) : v(vdd)*(abs(v(step)-11) < 0.5)
+bcal12 cal12 0 v = abs(v(step)-100) < 0.5 ? v(caledge) : v(vdd)*(abs(v(step)-12) < 0.5)
+bcal13 cal13 0 v = abs(v(step)-100) < 0.5 ? v(caledge) : v(vdd)*(abs(v(step)-13) < 0.5)
+bcal14 cal14 0 v = abs(v(step)-100) < 0.5 ? v(caledge) : v(vdd)*(abs(v(step)-14) < 0.5)
+bcal15 cal15 0 v = abs(v(step)-100) < 0.5 ? v(caledge) : v(vdd)*(abs(v(step)-15) < 0.5 || abs(v(step)-16) < 0.5)
 bsample sample 0 v = abs(v(step)-100) < 0.5 ? v(sampleedge) : v(vdd)*(v(step) < 16.5)
-blph lph 0 v = abs(v(step)-100) < 0.5 ? v(lphedge) : v(step) < 99 ? v(vdd)*(v(step) > 15.2) :
+blph lph 0 v = abs(v(step)-100) < 0.5 ? v(lphedge) : v(step) < 99 ? v(vdd)*(v(step) > 15.5) :
 + v(vdd)*(v(step) > 199.5 && v(point) > 22.5)
 
 * data: cells in thermometer order from point 2, bits with A feeding from
@@ -101,41 +101,41 @@ vhold15 hold15 0 0.8
 vholda holda 0 0.8
 vholdb holdb 0 0.8
 vholdmean holdmean 0 0.8
-bh0 xdut.h0 0 i = abs(v(step)-0) < 0.2 || abs(v(step)-100) < 0.5 ? 0 :
+bh0 xdut.h0 0 i = abs(v(step)-0) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
 + v(xdut.h0) - (v(step) > 229.5 ? v(holdmean) : v(hold0))
-bh1 xdut.h1 0 i = abs(v(step)-1) < 0.2 || abs(v(step)-100) < 0.5 ? 0 :
+bh1 xdut.h1 0 i = abs(v(step)-1) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
 + v(xdut.h1) - (v(step) > 229.5 ? v(holdmean) : v(hold1))
-bh2 xdut.h2 0 i = abs(v(step)-2) < 0.2 || abs(v(step)-100) < 0.5 ? 0 :
+bh2 xdut.h2 0 i = abs(v(step)-2) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
 + v(xdut.h2) - (v(step) > 229.5 ? v(holdmean) : v(hold2))
-bh3 xdut.h3 0 i = abs(v(step)-3) < 0.2 || abs(v(step)-100) < 0.5 ? 0 :
+bh3 xdut.h3 0 i = abs(v(step)-3) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
 + v(xdut.h3) - (v(step) > 229.5 ? v(holdmean) : v(hold3))
-bh4 xdut.h4 0 i = abs(v(step)-4) < 0.2 || abs(v(step)-100) < 0.5 ? 0 :
+bh4 xdut.h4 0 i = abs(v(step)-4) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
 + v(xdut.h4) - (v(step) > 229.5 ? v(holdmean) : v(hold4))
-bh5 xdut.h5 0 i = abs(v(step)-5) < 0.2 || abs(v(step)-100) < 0.5 ? 0 :
+bh5 xdut.h5 0 i = abs(v(step)-5) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
 + v(xdut.h5) - (v(step) > 229.5 ? v(holdmean) : v(hold5))
-bh6 xdut.h6 0 i = abs(v(step)-6) < 0.2 || abs(v(step)-100) < 0.5 ? 0 :
+bh6 xdut.h6 0 i = abs(v(step)-6) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
 + v(xdut.h6) - (v(step) > 229.5 ? v(holdmean) : v(hold6))
-bh7 xdut.h7 0 i = abs(v(step)-7) < 0.2 || abs(v(step)-100) < 0.5 ? 0 :
+bh7 xdut.h7 0 i = abs(v(step)-7) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
 + v(xdut.h7) - (v(step) > 229.5 ? v(holdmean) : v(hold7))
-bh8 xdut.h8 0 i = abs(v(step)-8) < 0.2 || abs(v(step)-100) < 0.5 ? 0 :
+bh8 xdut.h8 0 i = abs(v(step)-8) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
 + v(xdut.h8) - (v(step) > 229.5 ? v(holdmean) : v(hold8))
-bh9 xdut.h9 0 i = abs(v(step)-9) < 0.2 || abs(v(step)-100) < 0.5 ? 0 :
+bh9 xdut.h9 0 i = abs(v(step)-9) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
 + v(xdut.h9) - (v(step) > 229.5 ? v(holdmean) : v(hold9))
-bh10 xdut.h10 0 i = abs(v(step)-10) < 0.2 || abs(v(step)-100) < 0.5 ? 0 :
+bh10 xdut.h10 0 i = abs(v(step)-10) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
 + v(xdut.h10) - (v(step) > 229.5 ? v(holdmean) : v(hold10))
-bh11 xdut.h11 0 i = abs(v(step)-11) < 0.2 || abs(v(step)-100) < 0.5 ? 0 :
+bh11 xdut.h11 0 i = abs(v(step)-11) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
 + v(xdut.h11) - (v(step) > 229.5 ? v(holdmean) : v(hold11))
-bh12 xdut.h12 0 i = abs(v(step)-12) < 0.2 || abs(v(step)-100) < 0.5 ? 0 :
+bh12 xdut.h12 0 i = abs(v(step)-12) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
 + v(xdut.h12) - (v(step) > 229.5 ? v(holdmean) : v(hold12))
-bh13 xdut.h13 0 i = abs(v(step)-13) < 0.2 || abs(v(step)-100) < 0.5 ? 0 :
+bh13 xdut.h13 0 i = abs(v(step)-13) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
 + v(xdut.h13) - (v(step) > 229.5 ? v(holdmean) : v(hold13))
-bh14 xdut.h14 0 i = abs(v(step)-14) < 0.2 || abs(v(step)-100) < 0.5 ? 0 :
+bh14 xdut.h14 0 i = abs(v(step)-14) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
 + v(xdut.h14) - (v(step) > 229.5 ? v(holdmean) : v(hold14))
-bh15 xdut.h15 0 i = abs(v(step)-15) < 0.2 || abs(v(step)-100) < 0.5 ? 0 :
+bh15 xdut.h15 0 i = abs(v(step)-15) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
 + v(xdut.h15) - (v(step) > 229.5 ? v(holdmean) : v(hold15))
-bha xdut.ha 0 i = abs(v(step)-16) < 0.2 || (abs(v(step)-100) < 0.5 && time > 12n) ? 0 :
+bha xdut.ha 0 i = abs(v(step)-16) < 0.5 || (abs(v(step)-100) < 0.5 && time > 12n) ? 0 :
 + v(xdut.ha) - (v(step) > 229.5 ? v(holdmean) : v(holda))
-bhb xdut.hb 0 i = v(step) < 15.2 || abs(v(step)-100) < 0.5 ? 0 :
+bhb xdut.hb 0 i = v(step) < 15.5 || abs(v(step)-100) < 0.5 ? 0 :
 + v(xdut.hb) - (v(step) > 229.5 ? v(holdmean) : v(holdb))
 
 * X, XL, ICAL and ICALL held for the slot edges and the operating points,

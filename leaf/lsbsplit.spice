@@ -9,8 +9,8 @@ XM1A N3A HA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2
 XCHA HA VSS holdcap
 XS3A N3A CALA ICALL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 XOPA N3A CALB DIV VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
-XS4NA HA SNA XL VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XS4PA HA SPA XL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XS4NA HA SNA XL VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.315 pd=2.34 as=0.4368 ps=3.76
+XS4PA HA SPA XL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.75 pd=3.5 as=1.04 ps=6.08
 
 * source B, the same
 XM0BA N3B VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2
@@ -19,22 +19,23 @@ XM1B N3B HB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2
 XCHB HB VSS holdcap
 XS3B N3B CALB ICALL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 XOPB N3B CALA DIV VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
-XS4NB HB SNB XL VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XS4PB HB SPB XL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XS4NB HB SNB XL VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.315 pd=2.34 as=0.4368 ps=3.76
+XS4PB HB SPB XL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.75 pd=3.5 as=1.04 ps=6.08
 
 * divider, 16 units on VCASL, m and mult equal to the count as in calbias
 XU3 Y3 VCASL DIV VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=8 mult=8
 XU2 Y2 VCASL DIV VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=4 mult=4
 XU1 Y1 VCASL DIV VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=2 mult=2
 XU0 Y0 VCASL DIV VSS sky130_fd_pr__nfet_01v8 w=4 l=4
-XUD VDD VCASL DIV VSS sky130_fd_pr__nfet_01v8 w=4 l=4
+XUD YD VCASL DIV VSS sky130_fd_pr__nfet_01v8 w=4 l=4
 
-* steering pairs, as many as the bit has units, so that every divider drain
-* sits at the same voltage
+* steering pairs, as many as the bit has units, and one for the dumped unit,
+* so that every divider drain sits at the same voltage
 XP3 OUTP OUTN G3 GN3 Y3 VSS swpair m=8
 XP2 OUTP OUTN G2 GN2 Y2 VSS swpair m=4
 XP1 OUTP OUTN G1 GN1 Y1 VSS swpair m=2
 XP0 OUTP OUTN G0 GN0 Y0 VSS swpair
+XPD VDD VDD VDD VSS YD VSS swpair
 
 * bit drivers
 XB3N GN3 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

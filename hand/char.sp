@@ -66,20 +66,26 @@ vh h 0 0.8
 vm1 n3 d1 0
 xm1 d1 h 0 0 sky130_fd_pr__nfet_01v8 w={m1_w} l={m1_l}
 
+* S4's diffusion as drawn in unitcell_msb, two fingers each, H side first.
+* The held node's leak is the difference of the nfet's junction to VSS and the
+* pfet's to its well, so its sign follows these areas.
+.param s4n_ah=0.315 s4n_ph=2.34 s4n_ax=0.4368 s4n_px=3.76
+.param s4p_ah=0.75 s4p_ph=3.5 s4p_ax=1.04 s4p_px=6.08
+
 * close S4, X 1 mV below H
 exo xo1 0 h 0 1
 vxo xo1 xon 1m
 xs4n h vdd xon 0 sky130_fd_pr__nfet_01v8 w={s4n_w} l={s4_l}
-+ ad={s4n_w*diff_ext} as={s4n_w*diff_ext} pd={2*(s4n_w+diff_ext)} ps={2*(s4n_w+diff_ext)}
++ ad={s4n_ah} pd={s4n_ph} as={s4n_ax} ps={s4n_px}
 xs4p h 0 xon vdd sky130_fd_pr__pfet_01v8 w={s4p_w} l={s4_l}
-+ ad={s4p_w*diff_ext} as={s4p_w*diff_ext} pd={2*(s4p_w+diff_ext)} ps={2*(s4p_w+diff_ext)}
++ ad={s4p_ah} pd={s4p_ph} as={s4p_ax} ps={s4p_px}
 
 * open S4
 .subckt holdoff h x vdd
 xn h 0 x 0 sky130_fd_pr__nfet_01v8 w={s4n_w} l={s4_l}
-+ ad={s4n_w*diff_ext} as={s4n_w*diff_ext} pd={2*(s4n_w+diff_ext)} ps={2*(s4n_w+diff_ext)}
++ ad={s4n_ah} pd={s4n_ph} as={s4n_ax} ps={s4n_px}
 xp h vdd x vdd sky130_fd_pr__pfet_01v8 w={s4p_w} l={s4_l}
-+ ad={s4p_w*diff_ext} as={s4p_w*diff_ext} pd={2*(s4p_w+diff_ext)} ps={2*(s4p_w+diff_ext)}
++ ad={s4p_ah} pd={s4p_ph} as={s4p_ax} ps={s4p_px}
 .ends holdoff
 
 * put X at H, 0.25 V above and below, at VSS and at VDD

@@ -18,9 +18,10 @@ XM5B OUTN VCAS N5 VSS sky130_fd_pr__nfet_01v8 w=4 l=1.5
 * calibration switch
 XS3 N3 CAL ICAL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 
-* hold switch, a transmission gate
-XS4N H SN X VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XS4P H SP X VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+* Hold switch, a transmission gate. Its diffusion areas are those of the
+* drawn cell (two fingers each), so that H carries its junction leakage.
+XS4N H SN X VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.315 pd=2.34 as=0.4368 ps=3.76
+XS4P H SP X VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.75 pd=3.5 as=1.04 ps=6.08
 
 * data inverter
 XDIN DN D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

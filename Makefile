@@ -5,7 +5,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 .PHONY: all tools test tcltest handtest pytest hand signoff clean
 
-GDS := build/gds/holdcap.gds build/gds/unitcell_msb.gds
+GDS := build/gds/holdcap.gds build/gds/decap.gds build/gds/unitcell_msb.gds
 
 all: tools $(GDS)
 

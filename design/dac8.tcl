@@ -24,6 +24,11 @@ if {[catch {
     suwik::holdcap holdcap -w $::params::ch_w -l $::params::ch_l
     write_gds holdcap
 
+    # build the bias decoupling capacitor
+    puts "dac8: decap $::params::decap_w x $::params::decap_l um"
+    suwik::holdcap decap -w $::params::decap_w -l $::params::decap_l
+    write_gds decap
+
     # load the MSB unit cell
     puts "dac8: leaf unitcell_msb"
     suwik::leaf load unitcell_msb

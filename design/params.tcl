@@ -37,6 +37,10 @@ namespace eval ::params {
     variable ch_w 15.0
     variable ch_l 15.0
 
+    # bias line decoupling, cap_mim_m3_1 like Ch but a cell of its own
+    variable decap_w 15.0
+    variable decap_l 15.0
+
     # common-gate M2 on X and its bias M3 at I0/10, both in equal units,
     # m2_m units for M2 and m3_m for M3, ten times as many in M2.
     # Netlist the units apart or with mult equal to their count, or the

@@ -8,6 +8,7 @@
 .include ../leaf/swpair.spice
 .include ../leaf/loads.spice
 .include ../build/spice/holdcap.spice
+.include ../build/spice/decap.spice
 
 vdd vdd 0 {vdd}
 

@@ -832,8 +832,10 @@ proc ::hand::main {} {
     set params [read_params [file join design params.tcl]]
     read_limits [file join signoff dac8.limits.toml]
     set build [file join build hand]
-    set holdcap [file join build spice holdcap.spice]
-    if {![file isfile $holdcap]} { error "no $holdcap for hand/bias.sp: run make all first" }
+    foreach cell {holdcap decap} {
+        set netlist [file join build spice $cell.spice]
+        if {![file isfile $netlist]} { error "no $netlist for hand/bias.sp: run make all first" }
+    }
 
     set jobs {}
     dict for {name corner} $corners {

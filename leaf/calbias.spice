@@ -52,12 +52,12 @@ XBNB NBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2
 XREF VREF VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=24 mult=24
 
 * bias line decoupling
-XDBN VBN VSS holdcap
-XDCAS VCAS VSS holdcap
-XDCASL VCASL VSS holdcap
-XDG2 VG2 VSS holdcap
-XDREF VREF VSS holdcap
-XDGP VGP VDD holdcap
-XDPC VPC VDD holdcap
+XDBN VBN VSS decap
+XDCAS VCAS VSS decap
+XDCASL VCASL VSS decap
+XDG2 VG2 VSS decap
+XDREF VREF VSS decap
+XDGP VGP VDD decap
+XDPC VPC VDD decap
 
 .ends calbias

@@ -174,7 +174,7 @@ test holdcap-good {a good run writes both views} -constraints magic -body {
 
 test holdcap-good-netlist {the netlist has the MIM top plate first} -constraints magic -body {
     contents build/spice/good_cap.spice
-} -result {* good_cap: hold capacitor, sky130_fd_pr__cap_mim_m3_1 16 x 12.5 um
+} -result {* good_cap: MIM capacitor, sky130_fd_pr__cap_mim_m3_1 16 x 12.5 um
 
 .subckt good_cap TOP BOT
 XC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=16 l=12.5

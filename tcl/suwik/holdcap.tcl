@@ -71,7 +71,7 @@ proc ::suwik::holdcap {args} {
 
     # write both views, or neither
     set text [join [list \
-        "* $name: hold capacitor, $device $width x $length um" \
+        "* $name: MIM capacitor, $device $width x $length um" \
         "" \
         ".subckt $name TOP BOT" \
         "XC1 TOP BOT $device w=$width l=$length" \

@@ -71,12 +71,14 @@ bb2 b2 0 v = v(vdd)*(v(step) > 199.5 && v(point) > 19.5 && v(point) < 25.5)
 bb3 b3 0 v = v(vdd)*(v(step) > 199.5 && v(point) > 20.5 && v(point) < 24.5)
 
 * outputs held at VDD, OUTN at the full-scale level at point 1, OUTP at 22
-* and 23; the 1 Ohm resistors open for the operating point that finds that level
+* and 23. The force resistors open for the operating point that finds that
+* level. They are 1 mOhm, because the loads take a share of each current step
+* equal to the force resistance over the load's 1 kOhm.
 vlow low 0 {vdd}
 bforcep forcep 0 v = v(step) > 199.5 && abs(v(point)-22.5) < 1 ? v(low) : v(vdd)
 bforcen forcen 0 v = v(step) > 199.5 && abs(v(point)-1) < 0.5 ? v(low) : v(vdd)
-routp forcep senseop 1
-routn forcen senseon 1
+routp forcep senseop 1m
+routn forcen senseon 1m
 vmp senseop outp 0
 vmn senseon outn 0
 
@@ -226,8 +228,8 @@ alter routn r = 1e12
 op
 let level = v(outp)
 alter vlow dc = $&level
-alter routp r = 1
-alter routn r = 1
+alter routp r = 1m
+alter routn r = 1m
 
 * calibration off holds every M1 gate at the mean held voltage
 let sum = 0

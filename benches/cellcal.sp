@@ -26,6 +26,8 @@ vsamplenext samplenext 0 pwl(0 0 1005n 0 1005.1n {vdd})
 * held voltages from the last round, X where the last cell left it
 .ic v(h)={hstart} v(x)={xstart} v(hnext)={hnextstart}
 .option reltol=1e-5 abstol=1e-13 vntol=1e-7 method=gear
+* KLU solves the extracted cell with its wire resistance about three times faster
+.option klu
 
 .control
 let i0 = 32u

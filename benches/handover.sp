@@ -22,6 +22,8 @@ vdataspare dataspare 0 pwl(0 {vdd} {100n+gap/2} {vdd} {100.1n+gap/2} 0)
 
 .ic v(hk)=0.9 v(hnext)=0.9 v(hspare)=0.9 v(x)=0.9
 .option reltol=1e-5 abstol=1e-13 method=gear
+* KLU solves the extracted cell with its wire resistance about three times faster
+.option klu
 
 .control
 let ilsb = 2u

@@ -119,12 +119,49 @@ proc ::hand::check {label value relation limit unit {scale 1.0} {format %.4g}} {
     return $pass
 }
 
-proc ::hand::failures {} {
+# Name a check as signoff/pending lists it, miss:handcheck:NAME
+proc ::hand::check_key {label} {
+    return [string trim [regsub -all {[^a-z0-9]+} [string tolower $label] _] _]
+}
+
+# Read the hand checks that signoff/pending lists as misses
+proc ::hand::listed_misses {path} {
+    if {![file isfile $path]} {
+        error "no pending list $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set keys {}
+    foreach line [split $text \n] {
+        if {[regexp {^miss:handcheck:(\S+)} $line -> key]} {
+            lappend keys $key
+        }
+    }
+    return $keys
+}
+
+# Collect what fails: a check that fails unlisted, a listed miss that now
+# passes, and a listed miss that names no check
+proc ::hand::failures {{listed {}}} {
     variable checks
     set failed {}
+    set named {}
     foreach item $checks {
         lassign $item label pass
-        if {!$pass} { lappend failed $label }
+        set key [check_key $label]
+        lappend named $key
+        set miss [expr {$key in $listed}]
+        if {!$pass && !$miss} {
+            lappend failed $label
+        } elseif {$pass && $miss} {
+            lappend failed "$label (listed as miss:handcheck:$key but passes)"
+        }
+    }
+    foreach key $listed {
+        if {$key ni $named} {
+            lappend failed "miss:handcheck:$key names no check"
+        }
     }
     return $failed
 }

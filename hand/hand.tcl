@@ -38,6 +38,9 @@ namespace eval ::hand {
         m2l XM2L  {M2L at XL}
     }
     variable divider_units {u3 XU3 u2 XU2 u1 XU1 u0 XU0}
+
+    # X's step from H in the leak sweep of hand/char.sp (vxu, vxd)
+    variable leak_offset 0.25
 }
 
 # Name every value that hand/bias.sp prints
@@ -102,6 +105,47 @@ proc ::hand::hold_at {results corner fraction} {
 proc ::hand::sweep_at {results corner name hold} {
     set table [table $results $corner]
     return [at [column $table h] [column $table $name] $hold]
+}
+
+# Take one sweep column, every value a number
+proc ::hand::sweep_column {table name} {
+    if {![dict exists $table $name]} { error "sweep has no column $name" }
+    set values [column $table $name]
+    foreach value $values {
+        if {![number $value]} { error "sweep column $name has a garbled value: $value" }
+    }
+    return $values
+}
+
+# Interpolate the open S4's leak at hold, X offset from it, between X at H and 0.25 V either side
+#
+# ngspice counts a voltage source's current as flowing into its plus node, through
+# it and out of its minus node. Each vl* of hand/char.sp has H on its plus node and
+# the open S4 on its minus node, so a positive leak leaves H through S4 and lowers H.
+proc ::hand::leak_between {table hold offset} {
+    variable leak_offset
+    if {abs($offset) > $leak_offset} {
+        error [format "X offset %+.3f V from H is beyond the swept %.2f V" $offset $leak_offset]
+    }
+    set hs [sweep_column $table h]
+    set offsets {}
+    set leaks {}
+    foreach name {leak_xdown leak_xh leak_xup} step [list [expr {-$leak_offset}] 0.0 $leak_offset] {
+        lappend offsets $step
+        lappend leaks [at $hs [sweep_column $table $name] $hold]
+    }
+    return [at $offsets $leaks $offset]
+}
+
+# Take the signed droop of a cell held at hold while X rests at rest, in % of I0, with gm1 and the leak
+#
+# A positive leak lowers H and with it M1's current, so the droop is its negative:
+# the droop is positive when the cell's current rises over the hold.
+proc ::hand::end_droop {table hold rest time cap current} {
+    set gm [at [sweep_column $table h] [sweep_column $table gm_m1] $hold]
+    set leak [leak_between $table $hold [expr {$rest - $hold}]]
+    set droop [expr {-100.0 * $gm * $leak * $time / $cap / $current}]
+    return [list $droop $gm $leak]
 }
 
 # Take VREF from its diode and the room of the reference into X under VDD
@@ -437,6 +481,8 @@ proc ::hand::section_hold {results} {
     variable params
     variable corners
     variable m0_share
+    variable sigma_count
+    variable leak_offset
     variable hold_time
     variable droop_limit
     variable boltzmann
@@ -618,6 +664,25 @@ proc ::hand::section_hold {results} {
             $near_droop $round_droop $low_droop [expr {$allowed * 1e9}]]
     } else {
         say [format "  At Ch/10 the droop row fails with X near H (%.3f %% > %.1f %%), so holdcap_tenth is caught." $near_droop $droop_limit]
+    }
+
+    # hold one cell at each end of the needed range, X at the others' nominal H
+    set nominal_share [expr {1.0 - $m0_share}]
+    set trim [expr {$sigma_count * hypot([dict get $figures sigma_m0], [dict get $figures sigma_copy]) * $m0_share}]
+    set rest [dict get $figures $corner nominal]
+    say [format "  Signed droop in 20 us at ff 125 C of one cell held at M1 %.2f %% +- %.2f %% of I0, the %.0f sigma spread of M0 and its VBN copy at tt." \
+        [expr {$nominal_share * 100}] [expr {$trim * 100}] $sigma_count]
+    say [format "  X rests at H(%.0f%%) %.4f V, the other cells' nominal H. The leak is interpolated in X - H between X at H and %.2f V either side," \
+        [expr {$nominal_share * 100}] $rest $leak_offset]
+    say "  at the cell's H, and gm1 is taken there. A positive leak leaves H. The droop is positive when the cell's current rises."
+    foreach end {top bottom} sign {1.0 -1.0} {
+        set hold [hold_at $results $corner [expr {$nominal_share + $sign * $trim}]]
+        foreach divider {1 10} {
+            set label [expr {$divider == 1 ? "Ch" : "Ch/10"}]
+            lassign [end_droop $table $hold $rest $hold_time [expr {$cap / $divider}] $i0] droop gm leakage
+            say [format "droop_end %s %s %+.4f %% at H %.4f V, X %.4f V, gm1 %.3f uS, leak %+.3f pA, Ch %.1f fF" \
+                $end $label $droop $hold $rest [expr {$gm * 1e6}] [expr {$leakage * 1e12}] [expr {$cap / $divider * 1e15}]]
+        }
     }
 }
 
@@ -868,13 +933,24 @@ proc ::hand::main {} {
     section_split $results
     section_loads $results
 
-    set failed [failures]
+    set listed [listed_misses [file join $root signoff pending]]
+    set failed [failures $listed]
     variable checks
     say ""
+    set misses {}
+    foreach item $checks {
+        lassign $item label pass
+        if {!$pass && [check_key $label] in $listed} {
+            lappend misses $label
+        }
+    }
+    if {[llength $misses]} {
+        say "MISS  listed in signoff/pending: [join $misses {; }]"
+    }
     if {[llength $failed]} {
         say "[llength $checks] checks, [llength $failed] FAIL: [join $failed {; }]"
     } else {
-        say "[llength $checks] checks, all PASS"
+        say "[llength $checks] checks, [llength $misses] listed misses, every other PASS"
     }
     write_file [file join $root hand report.txt] "[join $lines \n]\n"
     return [llength $failed]

@@ -151,6 +151,30 @@ test hand-3.8 {a FAIL is counted} -body {
     ::hand::failures
 } -result past
 
+test hand-3.9 {a failing check listed as a miss is not counted} -body {
+    ::hand::reset
+    ::hand::check "inside" 0.2 >= 0.1 V
+    ::hand::check "past, X at VSS" 0.099 >= 0.1 V
+    ::hand::failures [::hand::listed_misses [file join $cases hand_pending_miss.txt]]
+} -result {} -output {*} -match glob
+
+test hand-3.10 {a listed miss that passes is counted} -body {
+    ::hand::reset
+    ::hand::check "inside" 0.2 >= 0.1 V
+    ::hand::check "past, X at VSS" 0.101 >= 0.1 V
+    ::hand::failures [::hand::listed_misses [file join $cases hand_pending_miss.txt]]
+} -result {{past, X at VSS (listed as miss:handcheck:past_x_at_vss but passes)}} -output {*} -match glob
+
+test hand-3.11 {a listed miss that names no check is counted} -body {
+    ::hand::reset
+    ::hand::check "inside" 0.2 >= 0.1 V
+    ::hand::failures [::hand::listed_misses [file join $cases hand_pending_miss.txt]]
+} -result {{miss:handcheck:past_x_at_vss names no check}} -output {*} -match glob
+
+test hand-3.12 {a missing pending list is an error} -body {
+    ::hand::listed_misses [file join $cases no_such_pending]
+} -returnCodes error -match glob -result {no pending list*}
+
 # Judge the node_voltage estimate and the round's droop
 
 puts "hand.test: node_voltage and round droop bounds"
@@ -391,6 +415,54 @@ test hand-8.14 {the LSB sources' systematic step is the largest magnitude, in bo
     list [::hand::worst_magnitude {0.3e-3 -1.0e-3 0.9e-3}] [::hand::worst_magnitude {-1.0e-3 0.9e-3 0.3e-3}] \
         [catch {::hand::worst_magnitude {}}]
 } -result {0.001 0.001 1}
+
+# Take the signed droop at the ends of the trim range
+
+puts "hand.test: signed droop at the ends of the trim range"
+
+test hand-9.1 {a worked case: 8 pA into H gives a positive droop of 0.0125 % at 0.4 pF and ten times that at 0.04 pF} -body {
+    # 8 pA over 20 us lifts 0.4 pF by 0.4 mV, 4 nA through 10 uS, 0.0125 % of 32 uA
+    set table [dict create h {0.6 0.7 0.8 0.9 1.0} gm_m1 [lrepeat 5 10e-6] \
+        leak_xdown [lrepeat 5 -8e-12] leak_xh [lrepeat 5 -8e-12] leak_xup [lrepeat 5 -8e-12]]
+    set droops {}
+    foreach cap {0.4e-12 0.04e-12} {
+        lassign [::hand::end_droop $table 0.85 0.75 20e-6 $cap 32e-6] droop gm leak
+        lappend droops [format %+.4f $droop]
+    }
+    list {*}$droops [format %.3g $gm] [format %.3g $leak]
+} -result {+0.0125 +0.1250 1e-05 -8e-12}
+
+test hand-9.2 {the leak is interpolated in X offset at the cell's H, offsets of unequal size either way} -body {
+    # leak_xh -8 pA, leak_xdown -20 pA/V times H, leak_xup +20 pA/V times H, gm1 10 uS/V times H
+    set table [::hand::parse_table [file join $cases hand_leak_good.dat] $::hand::sweep_columns]
+    set below [::hand::leak_between $table 0.875 -0.1]
+    set above [::hand::leak_between $table 0.625 0.15]
+    lassign [::hand::end_droop $table 0.875 0.775 20e-6 0.4e-12 32e-6] top
+    lassign [::hand::end_droop $table 0.625 0.775 20e-6 0.4e-12 32e-6] bottom
+    list [format %.3f [expr {$below * 1e12}]] [format %.3f [expr {$above * 1e12}]] \
+        [format %+.5f $top] [format %+.5f $bottom]
+} -result {-11.800 4.300 +0.01613 -0.00420}
+
+test hand-9.3 {an X offset beyond the swept 0.25 V is an error} -body {
+    set table [::hand::parse_table [file join $cases hand_leak_good.dat] $::hand::sweep_columns]
+    ::hand::leak_between $table 0.9 -0.26
+} -returnCodes error -match glob -result {X offset -0.260 V from H is beyond the swept 0.25 V}
+
+test hand-9.4 {a sweep without leak_xdown stops the parser and the droop} -body {
+    set file [file join $cases hand_leak_missing.dat]
+    set parser [catch {::hand::parse_table $file $::hand::sweep_columns} message]
+    set columns [lsearch -all -inline -not -exact $::hand::sweep_columns leak_xdown]
+    set droop [catch {::hand::end_droop [::hand::parse_table $file $columns] 0.875 0.775 20e-6 0.4e-12 32e-6} reason]
+    list $parser [string match {*no column leak_xdown} $message] $droop $reason
+} -result {1 1 1 {sweep has no column leak_xdown}}
+
+test hand-9.5 {a garbled leak_xup value stops the parser and the droop} -body {
+    set parser [catch {::hand::parse_table [file join $cases hand_leak_garbled.dat] $::hand::sweep_columns} message]
+    set table [::hand::parse_table [file join $cases hand_leak_good.dat] $::hand::sweep_columns]
+    dict set table leak_xup [lreplace [dict get $table leak_xup] 6 6 1.7O00000e-11]
+    set droop [catch {::hand::end_droop $table 0.625 0.775 20e-6 0.4e-12 32e-6} reason]
+    list $parser [string match {*garbled value 1.7O00000e-11 in column leak_xup} $message] $droop $reason
+} -result {1 1 1 {sweep column leak_xup has a garbled value: 1.7O00000e-11}}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -3,7 +3,7 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: all tools test tcltest handtest pytest hand signoff clean
+.PHONY: all tools test tcltest handtest pytest crosstest hand crosscheck signoff clean
 
 GDS := build/gds/holdcap.gds build/gds/decap.gds build/gds/unitcell_msb.gds
 
@@ -22,7 +22,7 @@ $(GDS) &: design/dac8.tcl design/params.tcl $(wildcard tcl/suwik/*.tcl) $(wildca
 	@for file in $(GDS); do test -s $$file || { echo "missing $$file"; exit 1; }; done
 
 # tests, then the whole sign-off on what was just built
-test: all tcltest handtest pytest hand signoff
+test: all tcltest handtest pytest crosstest hand crosscheck signoff
 
 tcltest:
 	tests/run_tcltest.sh
@@ -33,8 +33,29 @@ handtest:
 pytest:
 	python3 -m pytest -q -p no:cacheprovider tests
 
+crosstest:
+	tclsh tests/crosscheck.test
+
 hand:
 	tclsh hand/hand.tcl
+
+# calcycle against matched at tt with no mismatch, and droop against the hand
+# figures; the droop run goes beside the other two, one ngspice run each
+CROSS := build/crosscheck
+crosscheck: all
+	@rm -rf $(CROSS) && mkdir -p $(CROSS)
+	@status=0; \
+	signoff sim signoff/dac8.toml droop --schematic --corner ff --at temp=125 \
+	  --out $(CROSS)/droop >$(CROSS)/droop.txt 2>&1 & droop=$$!; \
+	signoff sim signoff/dac8.toml calcycle matched --schematic --corner tt --samples 0 \
+	  --out $(CROSS)/tt -j 1 >$(CROSS)/tt.txt 2>&1 || status=1; \
+	wait $$droop || status=1; \
+	cat $(CROSS)/tt.txt $(CROSS)/droop.txt; \
+	tclsh scripts/crosscheck.tcl calcycle $(CROSS)/tt/spec/calcycle/tt/run.log \
+	  $(CROSS)/tt/spec/matched/tt/run.log || status=1; \
+	tclsh scripts/crosscheck.tcl droop $(CROSS)/droop/spec/droop/ff_temp_125.0/run.log \
+	  hand/report.txt || status=1; \
+	exit $$status
 
 signoff: all
 	@status=0; signoff run signoff/dac8.toml || status=$$?; \

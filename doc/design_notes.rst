@@ -1,10 +1,12 @@
 Design notes
 ============
 
-These notes cover the first two steps of dac8: the calibrated MSB unit cell,
-its hold capacitor, the hand analysis that sizes them and the cell-level
-benches, then the block schematic with its bias, LSB split and loads, and the
-matched bench that judges it. Every figure names the run that made it. The hand analysis figures
+These notes cover the first three steps of dac8: the calibrated MSB unit
+cell, its hold capacitor, the hand analysis that sizes them and the
+cell-level benches, then the block schematic with its bias, LSB split and
+loads and the matched bench that judges it, and last the calibration round at
+transistor level with the calcycle and droop benches. Every figure names the
+run that made it. The hand analysis figures
 come from ``tclsh hand/hand.tcl`` and stand in ``hand/report.txt``. The
 bench figures come from ``make test`` (its ``signoff run
 signoff/dac8.toml``, on the extracted cells) and from ``signoff sim
@@ -141,9 +143,16 @@ with VREF at 0.45 V. The diode's VREF falls to 0.40 V there, which leaves
 node_voltage budget has little margin left, and what is left is set by the
 cell's cascodes and the node-4 offset rather than by M2 and M3.
 
-At Ch/10 the droop is 0.137 % of I0, over the 0.1 % of the droop row, so the
-holdcap_tenth fault of step 6 is expected to be caught by droop. The spread
-at Ch/10 is 0.064 %, under the cal_spread row.
+The hold node leaks through the junctions of S4's diffusion on H: the
+nfet's to VSS pulls H down and the pfet's to its well pulls it up. The net
+leak is the difference of the two, so its sign follows the drawn areas, and
+the hand analysis takes them from the drawn cell. At ff 125 C it gives
+0.0043 % of I0 in 20 us with X near H, and 0.043 % at Ch/10, under the 0.1 %
+of the droop row, so the holdcap_tenth fault is not expected to be caught.
+A cell held with X at VSS for the whole 20 us would droop 0.114 %, over the
+row. In the round X always rests at another cell's H, so that case can only
+follow a fault of the sequence, and it stays listed in ``signoff/pending``.
+The spread at Ch/10 is 0.064 %, under the cal_spread row.
 
 Two hand figures are compared with ngspice at tt in ``tests/hand.test``:
 S3's on-resistance (664 Ohm from the square law against 615 Ohm) and M0's
@@ -309,10 +318,10 @@ own source calibrates or takes its slot edge.
    that, then the same for source A with LPH falling. Each held voltage
    keeps the change that its own edge gave it.
 #. With every held voltage at its calibrated value plus that change, and the
-   outputs held at VDD, a sweep of operating points turns the cells on in
-   thermometer order and the bits on and off with either source feeding,
-   one input a point. The steps of the OUTP current are the currents of the
-   sources. Node 3 in operation is read with each cell on OUTN and on OUTP,
+   outputs held at VDD through 1 mOhm, a sweep of operating points turns
+   the cells on in thermometer order and the bits on and off with either
+   source feeding, one input a point. The steps of the OUTP current are the
+   currents of the sources. Node 3 in operation is read with each cell on OUTN and on OUTP,
    each at VDD and at the full-scale output level.
 #. The same sweep with every M1 gate held at the mean held voltage gives the
    uncalibrated currents.
@@ -339,22 +348,22 @@ the schematic, from ``signoff run signoff/dac8.toml`` (the same as
      - smallest margin
    * - cal_spread
      - 0.25 %
-     - 0.0123 %
+     - 0.0124 %
      - 0.0338 %
      - 0.0120 %
      - 0.216 % at ss
    * - inl
      - 0.5 LSB
-     - 0.194 LSB
-     - 0.167 LSB
-     - 0.227 LSB
-     - 0.273 LSB at ff
+     - 0.160 LSB
+     - 0.137 LSB
+     - 0.187 LSB
+     - 0.313 LSB at ff
    * - dnl
      - 0.5 LSB
-     - 0.210 LSB
-     - 0.186 LSB
-     - 0.244 LSB
-     - 0.256 LSB at ff
+     - 0.173 LSB
+     - 0.154 LSB
+     - 0.201 LSB
+     - 0.299 LSB at ff
    * - node_voltage
      - 10 mV
      - 7.19 mV
@@ -363,9 +372,9 @@ the schematic, from ``signoff run signoff/dac8.toml`` (the same as
      - 2.30 mV at ff
    * - inl_uncal, range
      - none
-     - 0.26 to 0.65 LSB
-     - 0.21 to 0.51 LSB
-     - 0.32 to 0.79 LSB
+     - 0.29 to 0.67 LSB
+     - 0.23 to 0.52 LSB
+     - 0.34 to 0.81 LSB
      -
 
 Calibration brings the MSB cells, whose M0 alone spreads by 0.60 % of I0
@@ -380,6 +389,165 @@ level alike, so mismatch sets the figure more than the output level does.
 The plan adds each source's wire-resistance shift to these figures, 1.8 to
 1.95 mV on the unit cell as first drawn (later review G1), which leaves
 about 0.4 mV at ff.
+
+The calibration round
+---------------------
+
+Two benches run the round itself on the block schematic, slot by slot, at a
+constant mid-scale code (the even cells and the spare's copy of them on
+OUTP, the odd cells and the bits on OUTN). Both hold the outputs at VDD, use
+1 us slots with the gapless edge of the plan, and toggle LPH every slot, so
+both LSB sources calibrate. Held voltages start from ``.ic`` without uic.
+Currents are read afterwards at operating points with every held voltage
+held at the value that the transient left, SAMPLE low and X held, so a
+reading sees the cell as the round left it and nothing else.
+
+``benches/calcycle.sp`` starts with cell 14 on ICAL, then runs the spare's
+slot, cells 0, 1 and 2, and the first edge of cell 3, five slot edges in
+all. Cells 0, 1 and 2 have M0 at the strong end of the trim range, 3.4 % of
+I0 (four sigma of M0 and its VBN copy) drawn from node 3 by a bench current,
+so M1 carries least and their loops are the slowest. Cell 0 starts from an
+empty Ch (H at 0 V), cell 1 from the held voltage of the weak end, so its H
+must cross the whole range, and cell 2 from its own held voltage. The held
+voltages come from closed-loop operating points before the transient. Each
+source's error is its operating current 150 ns after its slot edge against
+the reference current at the voltage that its H had at the end of the slot.
+The reference is read with X and ICAL held at that voltage, where M2 has no
+drain voltage and carries nothing, so all of the reference goes into the
+bench. An LSB source's operating current is 16/15 of the OUTP step when all
+four bits switch, because one of its 16 units is dumped. The edge figures
+take the worse output at each edge, against a level that steps at the edge
+from the current before it to the current after it, so a cell that came
+back from calibration with a new current is not counted as a glitch. That
+step is judged on its own at the three edges where a calibrated cell hands
+ICAL to another (0.2, 3.2 and 4.2 us), where the level must not move.
+
+.. list-table:: calcycle on the schematic
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - spare, nominal M0, % of I0
+     - +0.0204
+     - +0.0331
+     - +0.0074
+   * - cell 2, strong end, from its held voltage
+     - +0.0215
+     - +0.0314
+     - +0.0182
+   * - cell 1, strong end, from the weak end
+     - +0.0246
+     - +0.0381
+     - +0.0192
+   * - cell 0, strong end, from an empty Ch
+     - -0.136
+     - -0.181
+     - -0.051
+   * - LSB sources, four slots
+     - -0.013 to -0.005
+     - -0.019 to -0.001
+     - -0.025 to -0.021
+   * - ``residual_pct``
+     - 0.136
+     - 0.181
+     - 0.051
+   * - ``edge_area_lsb_ns``
+     - 13.7
+     - 15.5
+     - 14.0
+   * - ``edge_peak_lsb``
+     - 27.4
+     - 26.7
+     - 28.7
+   * - ``edge_step_lsb``
+     - 0.0045
+     - 0.0075
+     - 0.0048
+
+The MSB errors of a settled cell are common to every cell. They come from
+node 3, which moves by a few millivolts between calibration and operation,
+and from S4's injection as SAMPLE falls, about -0.2 mV on H. Cell 1 crosses
+the whole trim range in its slot and ends within 0.007 % of I0 of cell 2,
+which has the same M0 and started settled, at ss too, so a 1 us slot settles
+from the largest kick of a running round. Cell 0 does not settle from an
+empty Ch. With H at 0 V its M1 is off, and the loop can only charge H with
+the difference between the reference and M0, which is M1's own target
+current, 1.6 % of I0 at the strong end. That takes most of the slot to bring
+H up to 0.7 V, so the cell ends its first slot short by 0.14 % at tt,
+0.18 % at ss and 0.05 % at ff. This happens only after power-up. It is listed in
+``signoff/pending``, because calcycle does not run the cell's second slot.
+Source B, which calibrates beside cell 0, ends 0.004 to 0.018 % of I0 lower
+than in its other slot, because the slewing cell disturbs the shared bias.
+The peak on every edge is the glitch of F4 in ``doc/design_review.rst``:
+node 3 loses its path for a moment when CAL falls. The largest areas fall on
+OUTN at the edge where the spare's data changes.
+
+A test compares calcycle with the matched bench at the spare, at tt with no
+mismatch (``make crosscheck``). The first comparison, at a cell with nominal
+M0, missed by 0.098 % of I0, and the matched bench was wrong: it forced the
+outputs through 1 Ohm, so the 1 kOhm loads took 0.1 % of every current step.
+With 1 mOhm the two benches read 31.2716 uA and 31.2712 uA, 0.0013 % apart.
+The plan asks for 0.02 %, but a matched bench without its slot-edge
+injection still came within 0.0072 %, so the test holds 0.004 %. It also
+fails when the level moves by more than 0.05 LSB at a calibrated edge.
+
+calcycle also found that the dumped divider unit, whose drain went straight
+to VDD, carried 3.9 % more than the other units. Their drains sit under a
+steering pair, about 0.8 V lower. The LSB segment was short by 0.245 % of
+I0, and the worst inl and dnl over 40 samples were 0.227 and 0.244 LSB at ff.
+The dumped unit now has a steering pair of its own, and the worst inl and
+dnl over 40 samples are 0.160, 0.137 and 0.187 LSB and 0.173, 0.154 and
+0.201 LSB at tt, ss and ff.
+
+``benches/droop.sp`` runs at ff 125 C. The spare's slot leads in, cell 0
+calibrates in a real slot, cells 1 to 14 and the spare follow, cell 0's own
+next slot is skipped, and cells 1 to 5 follow, so cell 0 holds from 20 ns
+after its slot edge for 20 us. With no mismatch every cell's H is the same,
+X rests at cell 0's own H, and only the junctions leak. On a real die X rests
+at other cells' H, so the bench moves cell 0's M0 by +3.4 % and then by
+-3.4 % of I0 with a current into its node 3, and cell 0 calibrates to one end
+of the trim range while X rests at the nominal H. ``droop_pct`` is the larger
+change of cell 0's current over the hold.
+
+The first run found that the schematic's S4 had no diffusion, so H had no
+junction leakage: the bench read +0.0007 % of I0, and the hand analysis, with
+a generic diffusion, +0.0137 %. S4 in ``leaf/unitcell_msb.spice``,
+``leaf/lsbsplit.spice`` and ``hand/char.sp`` now carries the drawn cell's
+areas (two fingers each), and the nfet's junction on H sets the sign.
+
+.. list-table:: droop at ff 125 C, % of I0 in 20 us
+   :header-rows: 1
+
+   * - held cell
+     - bench, Ch
+     - hand, Ch
+     - ratio
+     - bench, Ch/10
+     - hand, Ch/10
+   * - top of the trim range
+     - -0.0035
+     - -0.0043
+     - 0.82
+     - -0.0304
+     - -0.0429
+   * - bottom of the trim range
+     - -0.0015
+     - -0.0020
+     - 0.73
+     - -0.0121
+     - -0.0196
+
+The bench figures at Ch come from ``signoff run signoff/dac8.toml``, and
+those at Ch/10 from the holdcap_tenth fault, which cuts Ch to 7.5 x 3 um in a
+copy and runs the droop row on it. ``make crosscheck`` holds the bench to the
+hand figures within a factor of 2 and in sign at both ends. A transient at
+reltol 1e-6 against the bench's 1e-5 changed the droop by under 0.001 % of
+I0. At Ch/10 the droop stays three times under the row, so the fault is not
+caught, and it is listed in ``signoff/pending`` with both figures. The bias
+decoupling capacitors are a cell of their own, ``decap``, so the fault cuts
+only the hold capacitors.
 
 Run times
 ---------
@@ -422,6 +590,18 @@ signoff's checks in ``make test`` on an 8-core machine.
      - 22.8 min of wall time, 129 min of CPU
    * - ``tclsh hand/hand.tcl``, step 2
      - 85 s of wall time, 118 s of CPU
+   * - ``cellcal`` extracted with wire resistance, step 3, without and with
+       ``.option klu``
+     - 96 s and 32 s tt, 94 s and 30 s ss, 102 s and 34 s ff
+   * - ``handover`` extracted with wire resistance, step 3, without and with
+       ``.option klu``
+     - 41 s and 14 s tt, 44 s and 17 s ss, 50 s and 16 s ff
+   * - ``calcycle``, one run on the block schematic
+     - 21 s tt, 18 s ss, 21 s ff
+   * - ``droop`` at ff 125 C, both ends of the trim range
+     - 110 s
+   * - ``droop`` at ff 125 C with reltol 1e-6, once
+     - 255 s
 
 Wire resistance makes the extracted cell's transient more than ten times
 slower than the schematic's, which is the cost to watch when the matched
@@ -432,3 +612,13 @@ which expands the netlist in 2 s instead of 11 s but takes about 12 ms a
 Newton iteration on this netlist, against 3.2 ms without it. The matched
 times were measured with other work on the machine, and the whole sign-off
 ran with two other jobs of two cores each beside it.
+
+The times of step 3 are the user CPU of one ``signoff sim`` command, which
+includes about 2 s of netlisting, and were taken with one to five other
+runs on the 8-core machine. calcycle takes a fifth of the plan's 2 minutes
+a run and droop under half of its 4 minutes: their transients take fine
+steps only at the slot edges and at most 10 ns between them. With KLU the
+runs with wire resistance gave the same figures to every printed digit in
+a third of the time, so it is kept on both. On the block schematic KLU made
+a calcycle run take over 9 minutes before it was stopped, so the schematic
+benches keep the default solver.

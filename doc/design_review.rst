@@ -9,8 +9,11 @@ changes that this step made to the plan were then reviewed once more, by a
 reviewer who had only the requirements, the plan and the changes, with small
 ngspice decks on the kit's models (F1 to F6). Those decks were scratch
 runs and are not kept, so their figures are quoted as the reviewer gave
-them. The last rows (D1 to D6) come from this step's own hand analysis and
-benches.
+them. The rows D1 to D6 come from the first step's own hand analysis and
+benches, E1 to E7 and B1 to B7 from the block step, and G1 to G3 from the
+review of the plan's change after the first step. The rows H1 to H4 come from
+the calibration round of step 3, and the last table from a fresh review of
+that step's changes.
 
 The steps are those of the plan's order of work: step 1 the hand
 analysis, the MSB tile and the repository, step 2 the block schematic with
@@ -39,8 +42,11 @@ First review
        ICAL by default. The LSB pair has its own reference leg, and IREF
        enters a diode-connected input that every bias current mirrors.
      - ``cellcal`` hands ICAL to a second cell on the CAL edge, so X never
-       floats (step 1). calcycle across the slot edges and the spare's slot
-       (step 3), pingpong (step 8).
+       floats (step 1). calcycle runs the spare's slot and five slot edges
+       on the block schematic at tt, ss and ff. Every source that started
+       settled or from the far end of the trim range ends within 0.039 %
+       of I0 of its reference, and the level moves by under 0.005 LSB at
+       the calibrated edges (step 3). pingpong (step 8).
    * - R2
      - One CAL line drove S3 and S4, so their order at each edge was
        undefined, and overlapping CAL lines pulled H down.
@@ -49,8 +55,9 @@ First review
        drive the transmission gate), and SAMPLE falls before the CAL edge
        and rises after it.
      - LVS of ``unitcell_msb`` against its schematic and ``cellcal`` with
-       SAMPLE edges 5 ns from the CAL edge (step 1). calcycle (step 3), the
-       Verilog model test with two CAL lines high (step 9).
+       SAMPLE edges 5 ns from the CAL edge (step 1). calcycle with SAMPLE
+       guards of 5 ns on the block (step 3). The Verilog model test with two
+       CAL lines high (step 9).
    * - R3
      - At ss 125 C the trim window closed from both ends, M2 leaving
        saturation at the lowest H and S4 slowing the loop at the highest.
@@ -75,9 +82,10 @@ First review
      - Each source's calibrated H comes from an operating point with the
        other H nodes held, and calcycle keeps a real round.
      - The measured run time: 38 to 52 s of CPU a run under signoff's
-       settings, over the 15 s ceiling and listed as a miss (step 2). The
-       test comparing calcycle with matched at one cell within 0.02 % of I0
-       (step 3). See F5 and F6.
+       settings, over the 15 s ceiling and listed as a miss (step 2).
+       ``make crosscheck`` compares calcycle with matched at the spare, tt,
+       no mismatch: 31.2716 against 31.2712 uA, 0.0013 % of I0, held to
+       0.004 % (V1), after H1 (step 3). See F5 and F6.
    * - R6
      - The CI budget table did not add up.
      - medium
@@ -88,11 +96,16 @@ First review
      - holdcap_tenth could break neither droop nor spread with a 2 pF Ch.
      - high
      - Ch is about 0.5 pF (15 x 15 um, 459 fF at tt). The hand analysis
-       prints droop and spread at Ch and Ch/10. Its droop at Ch/10 with X
-       near H is 0.045 %, under the 0.1 % row, so the fault is expected to
-       stay uncaught and will be listed as such.
-     - ``hand/report.txt`` (step 1). The holdcap_tenth fault entry and the
-       droop bench against the hand figure (step 3).
+       prints droop and spread at Ch and Ch/10. With the drawn S4's
+       diffusion (H3) its droop at ff 125 C with X near H is 0.0043 % at Ch
+       and 0.043 % at Ch/10, and the droop bench gives 0.0035 % and
+       0.030 %, all under the 0.1 % row. The fault is entered, not caught,
+       and listed in ``signoff/pending``. The design is not weakened to
+       catch it.
+     - ``hand/report.txt`` (step 1). The droop bench at ff 125 C, the
+       holdcap_tenth fault entry, and ``make crosscheck``, which holds the
+       bench to the hand figures within a factor of 2 and in sign at both
+       ends of the trim range: ratios 0.82 and 0.73 (step 3).
    * - R8
      - Monte Carlo tails and missing or stale samples went unchecked.
      - medium
@@ -144,7 +157,9 @@ Second review
      - ``handover`` bench at tt on the schematic: 169.1 LSB ns with a 20 ns
        gap (``signoff sim signoff/dac8.toml handover --schematic --corner
        tt --at gap=20n``) against 9.8 LSB ns with one edge (step 1).
-       calcycle reports the output across the edge (step 3).
+       calcycle on the block, worst of five edges and both outputs: 14.0,
+       15.3 and 13.7 LSB ns and peaks of 27.9, 26.7 and 29.2 LSB at tt, ss
+       and ff (step 3).
    * - S2
      - The matched bench releases SAMPLE in one cell only, so charge
        injection that block routing adds to some H nodes is not seen.
@@ -204,7 +219,11 @@ that pulses CAL and SAMPLE for every source in turn (C3).
      - The slot is 1 us, from the loop's time constant at the slowest cell,
        and M1's resize raises gm1. Simultaneous CAL edges and SAMPLE guards
        of 5 ns keep the kick small.
-     - ``cellcal`` with a 1 us slot (step 1), calcycle at ss (step 3).
+     - ``cellcal`` with a 1 us slot (step 1). calcycle at ss on the block:
+       a cell at the strong end of the trim range whose H starts at the
+       weak end ends its slot within 0.007 % of I0 of one that started
+       settled (step 3). From an empty Ch the same cell does not settle in
+       one slot (V3, listed in ``signoff/pending``).
    * - F3
      - A make-before-break CAL edge takes one cell's data off the outputs
        for the overlap, 57.6 fC for a 2 ns overlap at ss.
@@ -466,3 +485,188 @@ with the real bias, wire resistance or any layout.
      - Not fixed. It moves the LSB sources' node 3 by 0.015 mV on the
        present netlist.
      - The matched bench (step 2).
+
+Review of the plan's change after the first step
+------------------------------------------------
+
+These rows are the plan's own review of its change after the first step
+(capacitance-only extraction, the matched bench's slot-edge transient, the
+gapless edge and the budget table), as the plan gives them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - row
+     - failing case
+     - severity
+     - fix, or why none
+     - test or run
+   * - G1
+     - One extracted unit cell with its loop closed and then in operation
+       at the same H: V(3) in calibration against operation moves by 1.8
+       to 1.95 mV between capacitance-only and wire-resistance extraction,
+       and H rises by 13 to 16 mV with wire resistance, because node 3
+       carries I0 through S3 in one mode and S1 or S2 in the other.
+     - high
+     - Capacitance only for the Monte Carlo rows. Node 3 routed so that
+       both paths see the same resistance. A nominal matched run with wire
+       resistance at tt, ss and ff whose per-source shift is added to the
+       Monte Carlo worst, failing CI when the sum misses node_voltage or H
+       passes the reference's room.
+     - Not covered yet. The node 3 rework comes with the MSB array (step 4)
+       and the nominal run with wire resistance with the block (step 7);
+       both stand in ``signoff/pending``.
+   * - G2
+     - With 1 fF from SAMPLE to one H and from a CAL line to another, an
+       all-CAL-high injection transient read -3.54 and 0.00 mV where real
+       slot edges give +0.12 and -3.66 mV.
+     - medium
+     - The matched bench's transient runs a whole edge: SAMPLE falls,
+       every CAL line falls 5 ns later and SAMPLE rises 5 ns after that,
+       then the same for the other LSB source with LPH reversed.
+     - The matched bench's slot-edge transient (step 2). ``make crosscheck``
+       compares it with calcycle's real slot edge at the spare: 0.0013 % of
+       I0 apart (step 3).
+   * - G3
+     - The budget table left out runs that CI already makes: cellcal and
+       handover at three corners, and signoff's ngspice settings, which
+       made a matched run 30 to 36 s on the stand-in.
+     - medium
+     - Every run is listed. cellcal and handover drop to tt once calcycle
+       and pingpong run on the block. ``.option klu`` on runs with wire
+       resistance. The block step measures every line.
+     - ``.option klu`` is kept on cellcal and handover, three times faster
+       with the same figures (step 3). The measured table of the block step
+       (step 7) stands in ``signoff/pending``.
+
+The calibration round's own findings
+------------------------------------
+
+These rows come from the calcycle and droop benches of step 3 on the block
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - row
+     - failing case
+     - severity
+     - fix, or why none
+     - test or run
+   * - H1
+     - The matched bench forced the outputs through 1 Ohm, so the 1 kOhm
+       loads took 0.1 % of every current step it measured. calcycle and
+       matched disagreed at a nominal cell by 0.098 % of I0 at tt with no
+       mismatch.
+     - medium
+     - The force resistors are 1 mOhm. The scale error was common to every
+       source, so spread, inl and dnl had not moved.
+     - ``make crosscheck``, 0.0013 % of I0 apart at the spare (step 3).
+   * - H2
+     - The dumped divider unit went straight to VDD while the other units'
+       drains sit under a steering pair, and it carried 3.9 % more than a
+       unit. The LSB segment was short by 0.245 % of I0, which calcycle
+       showed as the LSB sources' error.
+     - medium
+     - The dumped unit has a steering pair of its own. The LSB sources'
+       error fell to -0.0055 % at tt, and the worst inl and dnl over 40
+       samples at ff to 0.187 and 0.201 LSB from 0.227 and 0.244.
+     - calcycle, the matched bench (step 3).
+   * - H3
+     - S4 had no diffusion in the schematic, so H had no junction leakage.
+       The droop bench read +0.0007 % of I0, and the hand analysis, with a
+       generic diffusion, +0.0137 %, of the other sign from the drawn cell.
+     - high
+     - S4 in the schematics and in the hand deck carries the drawn cell's
+       areas. The hand analysis then finds a cell held 20 us with X at VSS
+       at 0.114 %, over the row, which the round never gives.
+     - The droop bench and ``make crosscheck`` (step 3). The X-at-VSS case
+       is listed in ``signoff/pending``.
+   * - H4
+     - With no mismatch every cell holds the same H, so a droop bench
+       judges only the middle of the trim range, with X at the held cell's
+       own H. gm1, and with it the droop, is largest at the top of the
+       range, and on a real die X rests at other cells' H.
+     - low
+     - The droop bench moves the held cell's M0 by +3.4 % and -3.4 % of I0
+       through a bench current into its node 3, so it holds at either end
+       of the trim range while X rests at the nominal H.
+     - The droop bench (step 3).
+
+Review of the calibration round
+-------------------------------
+
+A fresh reviewer had the specification, the plan, its reviews and this
+step's changes: the calcycle and droop benches, the dumped unit's steering
+pair, S4's diffusion in the schematics, the matched bench's force
+resistors, the ``decap`` cell, ``.option klu`` on the runs with wire
+resistance and ``scripts/crosscheck.tcl``. It ran the benches and decks of
+its own on the schematic, two at a time. It did not check extracted
+netlists, mismatch samples of calcycle or droop, supply variation, or the
+holdcap_tenth run. Its decks are scratch runs and are not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - row
+     - failing case
+     - severity
+     - fix, or why none
+     - test or run
+   * - V1
+     - The comparison of calcycle with matched at 0.02 % of I0 cannot see a
+       matched bench that leaves out the slot-edge injection: with it
+       removed the two benches still came within 0.0072 % at tt.
+     - medium
+     - The check holds 0.004 %, stricter than the plan's 0.02 %, at the
+       spare, which has a nominal M0 in both benches.
+     - ``tests/crosscheck.test`` with cases just past and just inside
+       0.004 % on both sides, and ``make crosscheck``.
+   * - V2
+     - The edge figures measure against a level that steps at the edge, so
+       a lasting error disappears. With the spare keeping the wrong data
+       for a whole slot (16 LSB for 1 us), calcycle reported 22.7 LSB ns
+       and nothing failed.
+     - medium
+     - calcycle prints ``edge_step_lsb``, the level change at the three
+       edges where a calibrated cell hands ICAL to another, and ``make
+       crosscheck`` fails past 0.05 LSB. It is 0.0045 LSB at tt.
+     - ``tests/crosscheck.test`` with cases just past and just inside
+       0.05 LSB and without the figure, and ``make crosscheck``.
+   * - V3
+     - Every calibrated cell had a nominal M0, so calcycle never ran the
+       slowest loop. At ss with M0 at the strong end the loop's time
+       constant was 138 to 142 ns against the hand analysis's 110 ns, and
+       a cell from an empty Ch ended 0.063 % of I0 short.
+     - medium
+     - Cells 0 to 2 now have M0 at the strong end. A cell whose H starts at
+       the weak end settles within 0.007 % of I0 of one that started
+       settled. From an empty Ch a strong cell ends its first slot 0.14 to
+       0.18 % short, which only power-up gives, and it is listed in
+       ``signoff/pending``. No gate on the difference from the spare was
+       added, because a settled strong cell already differs from the spare
+       by 0.011 % at ff through S4's injection at its lower H. The hand
+       analysis's slowest time constant is not changed.
+     - calcycle at tt, ss and ff (step 3).
+   * - V4
+     - The droop rests on two junction leaks that nearly cancel: at ff
+       125 C and H = 0.86 V the nfet takes 14.2 pA from H and the pfet
+       gives 12.2 pA. One junction alone would give about 0.025 % at Ch and
+       0.25 % at Ch/10.
+     - low
+     - None in this step. The droop at Ch passes even with one junction,
+       but holdcap_tenth stays uncaught only through the cancellation,
+       which the kit's corners do not vary. ``signoff/pending`` says so.
+       The hand analysis does not print each junction alone.
+     - The droop bench and ``make crosscheck`` (step 3).
+   * - V5
+     - ``make crosscheck`` ran three ngspice runs at once and repeats the
+       droop and calcycle tt runs that ``signoff run`` makes.
+     - low
+     - Two runs at a time now. The repeats, about 2.5 CPU minutes, stay, so
+       the check reads only runs of its own.
+     - The measured CI time (step 3).
+

@@ -15,8 +15,9 @@ and pass DRC, LVS and extraction, and the hand analysis sizes the calibrated
 cell. The whole block has a hand-written schematic, `leaf/dac8.spice`, with
 its bias, LSB split and loads, and the matched bench judges it on the
 schematic against the cal_spread, inl, dnl and node_voltage rows over 40
-mismatch samples at each corner. The array, the guard rings, the bias layout
-and the whole block layout follow. What is not met or not built yet is listed
+mismatch samples at each corner. The calcycle and droop benches run the
+calibration round itself at transistor level on the same schematic. The
+array, the guard rings, the bias layout and the whole block layout follow. What is not met or not built yet is listed
 in `signoff/pending`.
 
 ## Setting up
@@ -127,6 +128,8 @@ writes `hand/report.txt`.
 | `benches/matched.sp` | dac8, 40 mismatch samples at each corner | `spread_pct`, `inl_lsb`, `dnl_lsb`, `dv3_mv`, `inl_uncal_lsb` through `scripts/matched_post.py` |
 | `benches/cellcal.sp` | one unit cell with a testbench bias | held voltages and the worst calibrated error over the trim window |
 | `benches/handover.sp` | three unit cells | the output error across a CAL edge |
+| `benches/calcycle.sp` | dac8, the spare's slot and three cells' slots at mid-scale | `residual_pct`, `edge_area_lsb_ns`, `edge_peak_lsb`, each source's error and current |
+| `benches/droop.sp` | dac8 at ff 125 C, one cell held 20 us while the round runs | `droop_pct`, and the signed droop at each end of the trim range |
 
 The matched bench finds each source's held voltage from its closed loop with
 every other one held, adds the charge that one slot edge injects into each,
@@ -138,7 +141,16 @@ replaced by the spare, either LSB source feeding). Run a bench alone with
 ```
 signoff sim signoff/dac8.toml matched --schematic --corner tt
 signoff sim signoff/dac8.toml cellcal --schematic
+signoff sim signoff/dac8.toml droop --schematic --corner ff --at temp=125
 ```
+
+`make crosscheck` runs calcycle and matched at tt with no mismatch and the
+droop bench, and `scripts/crosscheck.tcl` holds them to each other and to
+the hand analysis: calcycle's settled current of the spare within 0.004 % of
+I0 of the matched bench's, the output level steady within 0.05 LSB across
+calcycle's calibrated slot edges, and the droop at both ends of the trim
+range within a factor of 2 of the hand figures and of the same sign. `make
+test` runs it.
 
 ## Repository
 
@@ -149,7 +161,7 @@ signoff sim signoff/dac8.toml cellcal --schematic
 | `design/` | the build recipe `dac8.tcl` and the sizes in `params.tcl` |
 | `hand/` | the hand analysis and the report it prints |
 | `benches/` | ngspice decks, one per bench |
-| `scripts/` | the numpy post-processing of the matched bench |
+| `scripts/` | the numpy post-processing of the matched bench and the bench cross-checks |
 | `signoff/` | `dac8.toml`, the specification's `dac8.limits.toml`, and `pending` |
 | `doc/` | the design notes and `design_review.rst` |
 | `tests/` | tcltest and pytest cases, `tests/cases/` for inputs written here, `tests/faults/` for planted faults |

@@ -422,7 +422,7 @@ back from calibration with a new current is not counted as a glitch. That
 step is judged on its own at the three edges where a calibrated cell hands
 ICAL to another (0.2, 3.2 and 4.2 us), where the level must not move.
 
-.. list-table:: calcycle on the schematic
+.. list-table:: calcycle on the schematic, ``signoff run signoff/dac8.toml`` in ``.ci/run``
    :header-rows: 1
 
    * - figure
@@ -602,16 +602,25 @@ signoff's checks in ``make test`` on an 8-core machine.
      - 110 s
    * - ``droop`` at ff 125 C with reltol 1e-6, once
      - 255 s
+   * - ``matched``, one run with no mismatch on a quiet machine, step 3
+     - 21 s tt, 20 s ss, 26 s ff
+   * - ``make crosscheck``, three runs, two at a time
+     - about 2.5 min of CPU
+   * - ``.ci/run`` on a clean clone, step 3, 8 cores
+     - 10.7 min of wall time, 50 min of CPU
+   * - ``.ci/run`` on a clean clone, step 3, held to 2 cores by ``taskset``
+     - 22.5 min of wall time, 41.5 min of CPU
 
 Wire resistance makes the extracted cell's transient more than ten times
 slower than the schematic's, which is the cost to watch when the matched
-bench runs on the extracted block. The matched bench is already 2.5 to 3.5
-times over the plan's 15 s a run on the schematic. A run needs about 3300
-Newton iterations. signoff runs ngspice in its HSPICE compatibility mode,
-which expands the netlist in 2 s instead of 11 s but takes about 12 ms a
-Newton iteration on this netlist, against 3.2 ms without it. The matched
-times were measured with other work on the machine, and the whole sign-off
-ran with two other jobs of two cores each beside it.
+bench runs on the extracted block. The matched bench is 1.4 to 1.7 times
+over the plan's 15 s a run on the schematic on a quiet machine, and 2.5 to
+3.5 times with other work beside it. A run needs about 3300 Newton
+iterations. signoff runs ngspice in its HSPICE compatibility mode, which
+expands the netlist in 2 s instead of 11 s but takes about 12 ms a Newton
+iteration on this netlist, against 3.2 ms without it. The step 2 times were
+measured with other work on the machine, and that whole sign-off ran with
+two other jobs of two cores each beside it.
 
 The times of step 3 are the user CPU of one ``signoff sim`` command, which
 includes about 2 s of netlisting, and were taken with one to five other

@@ -174,14 +174,18 @@ Second review
    * - S3
      - By the plan's own run times CI cannot end within 60 minutes.
      - medium
-     - Open. Through signoff's header the kit's models load in 0.2 s of
-       CPU, against 5.5 s through ``.lib`` of the combined library, so the
-       load is not what costs. The transient is: ``cellcal`` takes 8.4 s a
-       run on the schematic and 110 s on the extracted cell with wire
-       resistance, so the extracted block will be far over the plan's 15 s
-       a run. The matched bench on the block schematic takes 38 to 52 s of
-       CPU a run, 120 runs in every sign-off. Listed in ``signoff/pending``.
-     - The budget table measured in the first block step (step 7).
+     - Through signoff's header the kit's models load in 0.2 s of CPU,
+       against 5.5 s through ``.lib`` of the combined library, so the load
+       is not what costs. The transient is: ``cellcal`` takes 8.4 s a run
+       on the schematic and 110 s on the extracted cell with wire
+       resistance (32 s with KLU), so the extracted block will be far over
+       the plan's 15 s a run. The matched bench on the block schematic
+       takes 20 to 26 s of CPU a run on a quiet machine, 120 runs in every
+       sign-off. After step 3 ``.ci/run`` on a clean clone held to two
+       cores ended in 22.5 min, so it fits the hour today. The block step
+       adds the extracted block.
+     - ``.ci/run`` held to two cores (step 3). The budget table measured
+       in the first block step (step 7).
 
 Review of this step's changes
 -----------------------------

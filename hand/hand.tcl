@@ -950,7 +950,7 @@ proc ::hand::main {} {
     if {[llength $failed]} {
         say "[llength $checks] checks, [llength $failed] FAIL: [join $failed {; }]"
     } else {
-        say "[llength $checks] checks, [llength $misses] listed misses, every other PASS"
+        say "[llength $checks] checks, [expr {[llength $checks] - [llength $misses]}] PASS, misses listed in signoff/pending: [llength $misses]"
     }
     write_file [file join $root hand report.txt] "[join $lines \n]\n"
     return [llength $failed]

@@ -41,12 +41,7 @@ namespace eval ::hand {
 
 # Read one row's max and unit from the specification's limits file
 proc ::hand::spec_limit {path row} {
-    if {![file isfile $path]} {
-        error "no limits file $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [read_file $path "limits file"]
 
     set found {}
     foreach block [lrange [split [string map {"\[\[spec\]\]" \x01} $text] \x01] 1 end] {
@@ -126,12 +121,7 @@ proc ::hand::check_key {label} {
 
 # Read the hand checks that signoff/pending lists as misses
 proc ::hand::listed_misses {path} {
-    if {![file isfile $path]} {
-        error "no pending list $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_file $path "pending list"]
     set keys {}
     foreach line [split $text \n] {
         if {[regexp {^miss:handcheck:(\S+)} $line -> key]} {
@@ -295,6 +285,16 @@ proc ::hand::unit_deck {params copies} {
     for {set k 0} {$k < $copies} {incr k} {
         append text "xu$k vgp vpc vcasl ref out x vdd units\n"
     }
+    return $text
+}
+
+proc ::hand::read_file {path what} {
+    if {![file isfile $path]} {
+        error "no $what $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
     return $text
 }
 

@@ -3,9 +3,10 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: all tools test tcltest handtest pytest crosstest hand crosscheck signoff clean
+.PHONY: all tools test tcltest handtest pytest crosstest hand order crosscheck signoff clean
 
-GDS := build/gds/holdcap.gds build/gds/decap.gds build/gds/unitcell_msb.gds
+GDS := build/gds/holdcap.gds build/gds/decap.gds build/gds/unitcell_msb.gds \
+  build/gds/tile_msb.gds build/gds/tile_msb_dummy.gds build/gds/msb.gds
 
 all: tools $(GDS)
 
@@ -18,11 +19,12 @@ tools:
 $(GDS) &: design/dac8.tcl design/params.tcl $(wildcard tcl/suwik/*.tcl) $(wildcard leaf/*.mag) $(wildcard leaf/*.spice)
 	@mkdir -p build/gds build/mag build/spice build/lef
 	@rm -f $(GDS)
+	@rm -rf build/mag build/spice
 	$(MAGIC) design/dac8.tcl </dev/null
 	@for file in $(GDS); do test -s $$file || { echo "missing $$file"; exit 1; }; done
 
 # tests, then the whole sign-off on what was just built
-test: all tcltest handtest pytest crosstest hand crosscheck signoff
+test: all tcltest handtest pytest crosstest hand order crosscheck signoff
 
 tcltest:
 	tests/run_tcltest.sh
@@ -38,6 +40,11 @@ crosstest:
 
 hand:
 	tclsh hand/hand.tcl
+
+# switching order of the built MSB array against the hand analysis's bound
+order: all
+	python3 scripts/order_check.py build/gds/msb.gds --cell msb --rows 4 --cols 4 \
+	  --hand hand/report.txt
 
 # calcycle against matched at tt with no mismatch, and droop against the hand
 # figures; the droop run goes beside the other two, one ngspice run each

@@ -33,6 +33,18 @@ if {[catch {
     puts "dac8: leaf unitcell_msb"
     suwik::leaf load unitcell_msb
     write_gds unitcell_msb
+
+    # load the MSB tiles, active and dummy
+    foreach tile {tile_msb tile_msb_dummy} {
+        puts "dac8: leaf $tile"
+        suwik::leaf load $tile
+        write_gds $tile
+    }
+
+    # tile the MSB array in common-centroid order inside one ring of dummies
+    puts "dac8: array msb"
+    suwik::array msb -cell tile_msb -rows 4 -cols 4 -order centroid -dummyring 1
+    write_gds msb
 } message]} {
     puts stderr "dac8: error: $message"
     exit 1

@@ -98,4 +98,8 @@ namespace eval ::params {
     # output loads, res_high_po
     variable load_w 2.0
     variable load_l 5.0
+
+    # MSB array, active tiles
+    variable msb_rows 4
+    variable msb_cols 4
 }

@@ -37,6 +37,8 @@ namespace eval ::hand {
     variable reference_share 0.2
     variable lsb_units 16
     variable boltzmann 1.380649e-23
+    variable gradient 0.01
+    variable bound_places 4
 }
 
 # Read one row's max and unit from the specification's limits file
@@ -104,6 +106,7 @@ proc ::hand::check {label value relation limit unit {scale 1.0} {format %.4g}} {
     switch -- $relation {
         <= { set pass [expr {$value <= $limit}] }
         >= { set pass [expr {$value >= $limit}] }
+        > { set pass [expr {$value > $limit}] }
         default { error "unknown relation $relation" }
     }
     set verdict [expr {$pass ? "PASS" : "FAIL"}]
@@ -655,4 +658,105 @@ proc ::hand::x_load {load corner} {
 proc ::hand::worst_magnitude {values} {
     if {![llength $values]} { error "no values to pick from" }
     return [::tcl::mathfunc::max {*}[lmap value $values { expr {abs($value)} }]]
+}
+
+# Place the tiles of an order in pitches about the array centre, as {x y q}
+# with q the squared radius less its mean over the array
+proc ::hand::order_positions {order rows cols} {
+    foreach {name count} [list rows $rows cols $cols] {
+        if {![regexp {^[1-9][0-9]*$} $count]} {
+            error "order: $name \"$count\" is not a whole count"
+        }
+    }
+    if {![llength $order]} {
+        error "order: no tiles"
+    }
+    if {[llength $order] != $rows * $cols} {
+        error "order: [llength $order] tiles, $rows x $cols = [expr {$rows * $cols}] expected"
+    }
+
+    # take each tile once, its row and column as plain decimals
+    set centre_x [expr {($cols - 1) / 2.0}]
+    set centre_y [expr {($rows - 1) / 2.0}]
+    set seen {}
+    set positions {}
+    foreach tile $order {
+        if {[llength $tile] != 2 || ![regexp {^(0|[1-9][0-9]*)$} [lindex $tile 0]]
+            || ![regexp {^(0|[1-9][0-9]*)$} [lindex $tile 1]]} {
+            error "order: tile \"$tile\" is not a row and a column"
+        }
+        lassign $tile row col
+        if {$row >= $rows || $col >= $cols} {
+            error "order: tile \"$tile\" is outside the $rows x $cols array"
+        }
+        if {[dict exists $seen $row,$col]} {
+            error "order: tile \"$tile\" stands twice"
+        }
+        dict set seen $row,$col 1
+        set x [expr {$col - $centre_x}]
+        set y [expr {$row - $centre_y}]
+        lappend positions [list $x $y [expr {$x * $x + $y * $y}]]
+    }
+
+    # take the mean squared radius off
+    set mean_square [mean [lmap position $positions { lindex $position 2 }]]
+    return [lmap position $positions {
+        lassign $position x y square
+        list $x $y [expr {$square - $mean_square}]
+    }]
+}
+
+# Take the INL in LSB that a unit gradient leaves through an order: in x,
+# in y, in the worst direction and in the bowl
+#
+# Each figure is the worst over n of the deviation summed over the first n
+# tiles. Every sum ends at zero with all tiles on, so the end-point line is
+# the ideal one and the running sum is the INL.
+proc ::hand::order_inl {order rows cols} {
+    variable lsb_units
+    variable gradient
+    set sum_x 0.0
+    set sum_y 0.0
+    set sum_q 0.0
+    set sums {}
+    foreach position [order_positions $order $rows $cols] {
+        lassign $position x y q
+        set sum_x [expr {$sum_x + $x}]
+        set sum_y [expr {$sum_y + $y}]
+        set sum_q [expr {$sum_q + $q}]
+        lappend sums [list $sum_x $sum_y [expr {hypot($sum_x, $sum_y)}] $sum_q]
+    }
+
+    # pick the worst over n and scale to LSB
+    set inl {}
+    foreach name {x y direction bowl} index {0 1 2 3} {
+        set worst [worst_magnitude [lmap sum $sums { lindex $sum $index }]]
+        dict set inl $name [expr {$lsb_units * $gradient * $worst}]
+    }
+    return $inl
+}
+
+# Take the tile furthest from the mean current for a unit gradient, in % of
+# I0, in the worst direction and in the bowl
+proc ::hand::tile_extremes {positions} {
+    variable gradient
+    set direction [worst_magnitude [lmap position $positions {
+        lassign $position x y
+        expr {hypot($x, $y)}
+    }]]
+    set bowl [worst_magnitude [lmap position $positions { lindex $position 2 }]]
+    return [list [expr {100.0 * $gradient * $direction}] [expr {100.0 * $gradient * $bowl}]]
+}
+
+# Round a bound up at places decimals
+#
+# The figure is raised by a part in 1e9 first, so a figure that lies on the
+# grid gets one step of room. The layout check computes the same figure
+# from label positions and may come out a rounding error above this one.
+proc ::hand::round_up {value places} {
+    if {![number $value]} {
+        error "bound of \"$value\" is not a number"
+    }
+    set scale [expr {10.0 ** $places}]
+    return [format %.${places}f [expr {ceil($value * $scale * (1.0 + 1e-9)) / $scale}]]
 }

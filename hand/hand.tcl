@@ -1,6 +1,9 @@
 # dac8 hand analysis
 
 source [file join [file dirname [file normalize [info script]]] analysis.tcl]
+foreach part {common order} {
+    source [file join $::hand::root tcl suwik $part.tcl]
+}
 
 namespace eval ::hand {
     variable scalar_names {
@@ -885,6 +888,56 @@ proc ::hand::section_loads {results} {
     }
 }
 
+# Take the INL that gradients leave through the MSB switching orders, and the order check's bound
+proc ::hand::section_order {} {
+    variable params
+    variable gradient
+    variable lsb_units
+    variable bound_places
+    foreach name {msb_rows msb_cols} {
+        if {![dict exists $params $name]} {
+            error "params: no $name for the switching order"
+        }
+    }
+    set rows [dict get $params msb_rows]
+    set cols [dict get $params msb_cols]
+    set percent [expr {100.0 * $gradient}]
+
+    say ""
+    say [format "MSB switching order, %s x %s tiles, INL in LSB per gradient of %g %% of I0 a tile pitch, one tile carrying %d LSB" \
+        $rows $cols $percent $lsb_units]
+    say "  Tiles are placed in pitches about the array centre. Each figure is the worst over n of the deviation summed over"
+    say "  the first n tiles in switching order. The sums end at zero, so they are the INL against the end-point line."
+    say [format "  The bowl moves each tile by %g %% of I0 times its squared radius less the array's mean, in pitches." $percent]
+    say [format "  %-10s %10s %10s %16s %10s" order x y "worst direction" bowl]
+    set inl {}
+    foreach kind {centroid linear} {
+        set order [::suwik::switching_order $kind $rows $cols]
+        dict set inl $kind [order_inl $order $rows $cols]
+        say [format "  %-10s %10.4f %10.4f %16.4f %10.4f" $kind \
+            {*}[lmap name {x y direction bowl} { dict get $inl $kind $name }]]
+    }
+
+    # find the furthest tile, the same in any order
+    set tiles [::suwik::switching_order linear $rows $cols]
+    lassign [tile_extremes [order_positions $tiles $rows $cols]] direction bowl
+    say [format "  Per unit gradient the furthest tile is %.2f %% of I0 from the mean in the worst direction and %.2f %% in the bowl." \
+        $direction $bowl]
+    say "  Calibration trims every cell to I0, so a gradient bears on the INL before calibration and on the trim window,"
+    say [format "  not on the calibrated rows. A gradient of g %% a pitch takes %.2f g %% of I0 from each margin of the trim window above." \
+        [expr {$direction / $percent}]]
+
+    # print the bound for the layout order check
+    set centroid [dict get $inl centroid direction]
+    set linear [dict get $inl linear direction]
+    set bound [round_up $centroid $bound_places]
+    say [format "order_centroid_lsb = %.6f" $centroid]
+    say [format "order_linear_lsb = %.6f" $linear]
+    say "order_bound_lsb = $bound"
+    check "centroid order within order_bound_lsb" $centroid <= $bound LSB 1.0 %.6f
+    check "linear order past order_bound_lsb" $linear > $bound LSB 1.0 %.6f
+}
+
 proc ::hand::main {} {
     variable root
     variable corners
@@ -932,6 +985,7 @@ proc ::hand::main {} {
     section_bias $results
     section_split $results
     section_loads $results
+    section_order
 
     set listed [listed_misses [file join $root signoff pending]]
     set failed [failures $listed]

@@ -464,6 +464,117 @@ test hand-9.5 {a garbled leak_xup value stops the parser and the droop} -body {
     list $parser [string match {*garbled value 1.7O00000e-11 in column leak_xup} $message] $droop $reason
 } -result {1 1 1 {sweep column leak_xup has a garbled value: 1.7O00000e-11}}
 
+# Take the INL that gradients leave through the switching orders
+
+puts "hand.test: switching order"
+
+proc order_figures {order rows cols} {
+    set inl [::hand::order_inl $order $rows $cols]
+    return [lmap name {x y direction bowl} { format %.4f [dict get $inl $name] }]
+}
+
+test hand-10.1 {a worked 2 x 2 case in both orders} -body {
+    # Tiles sit at x, y = +-0.5 and all at r2 = 0.5, so the bowl is zero.
+    # Centroid {0 0} {1 1} {0 1} {1 0}: sums (-0.5,-0.5) (0,0) (0.5,-0.5) (0,0),
+    # worst |Sx| 0.5, |Sy| 0.5, |S| 0.7071, times 16 * 0.01: 0.08, 0.08, 0.1131 LSB,
+    # bound 0.1132. Linear {0 0} {0 1} {1 0} {1 1}: sums (-0.5,-0.5) (0,-1)
+    # (-0.5,-0.5) (0,0), worst 0.5, 1 and 1: 0.08, 0.16, 0.16 LSB.
+    set centroid [::suwik::switching_order centroid 2 2]
+    set linear [::suwik::switching_order linear 2 2]
+    list $centroid [order_figures $centroid 2 2] \
+        [::hand::round_up [dict get [::hand::order_inl $centroid 2 2] direction] 4] \
+        $linear [order_figures $linear 2 2]
+} -result {{{0 0} {1 1} {0 1} {1 0}} {0.0800 0.0800 0.1131 0.0000} 0.1132 {{0 0} {0 1} {1 0} {1 1}} {0.0800 0.1600 0.1600 0.0000}}
+
+test hand-10.2 {a worked 2 x 3 bowl} -body {
+    # Centre at x 1, y 0.5; r2 is 1.25 in the outer columns and 0.25 in the
+    # middle, mean 11/12, so q is +1/3 and -2/3. Row by row the bowl sums to
+    # 1/3 -1/3 0 1/3 -1/3 0, worst 1/3, 0.0533 LSB. Middle column first,
+    # {0 1} {1 1} {0 0} {1 2} {0 2} {1 0}, it sums to -2/3 -4/3 -1 -2/3 -1/3 0,
+    # worst 4/3, 0.2133 LSB. The furthest tile is hypot(1, 0.5) = 1.118 pitch
+    # out and 2/3 below the mean square: 1.118 % and 0.667 % of I0.
+    set linear {{0 0} {0 1} {0 2} {1 0} {1 1} {1 2}}
+    set middle {{0 1} {1 1} {0 0} {1 2} {0 2} {1 0}}
+    list [lindex [order_figures $linear 2 3] 3] [lindex [order_figures $middle 2 3] 3] \
+        [lmap value [::hand::tile_extremes [::hand::order_positions $middle 2 3]] { format %.3f $value }]
+} -result {0.0533 0.2133 {1.118 0.667}}
+
+test hand-10.3 {the worst sum is found first or last in the order} -body {
+    # one row, x = -1.5 -0.5 0.5 1.5: sums -1.5 0 -0.5 0 and -0.5 0 -1.5 0
+    list [order_figures {{0 0} {0 3} {0 1} {0 2}} 1 4] [order_figures {{0 1} {0 2} {0 0} {0 3}} 1 4]
+} -result {{0.2400 0.0000 0.2400 0.3200} {0.2400 0.0000 0.2400 0.3200}}
+
+test hand-10.4 {the worst direction is taken at one n, not from the worst x and y apart} -body {
+    # sums (-0.5,-0.5) (0,-1) (0.5,-0.5) (0,0): |S| is at most 1, not hypot(0.5, 1)
+    order_figures {{0 0} {0 1} {1 1} {1 0}} 2 2
+} -result {0.0800 0.1600 0.1600 0.0000}
+
+test hand-10.5 {the 4 x 4 orders and the bound} -body {
+    set centroid [::suwik::switching_order centroid 4 4]
+    list [order_figures $centroid 4 4] [order_figures [::suwik::switching_order linear 4 4] 4 4] \
+        [::hand::round_up [dict get [::hand::order_inl $centroid 4 4] direction] 4]
+} -result {{0.1600 0.2400 0.2530 0.3200} {0.3200 1.2800 1.2800 0.6400} 0.2530}
+
+test hand-10.6 {the bound is rounded up, a figure on the grid a step up} -body {
+    list [::hand::round_up 0.2529822 4] [::hand::round_up [expr {0.16 * sqrt(2.5)}] 4] \
+        [::hand::round_up 0.25 4] [::hand::round_up 0.25000001 4] [catch {::hand::round_up 0.25O 4}]
+} -result {0.2530 0.2530 0.2501 0.2501 1}
+
+test hand-10.7 {the centroid order just past the bound fails, the linear order at the bound fails} -body {
+    list [::hand::check "centroid, inside" 0.2530 <= 0.2530 LSB 1.0 %.6f] \
+        [::hand::check "centroid, past" 0.25301 <= 0.2530 LSB 1.0 %.6f] \
+        [::hand::check "linear, at the bound" 0.2530 > 0.2530 LSB 1.0 %.6f] \
+        [::hand::check "linear, past" 0.25301 > 0.2530 LSB 1.0 %.6f]
+} -result {1 0 0 1}
+
+test hand-10.8 {an empty, short, long or repeated order is an error} -body {
+    lmap order {
+        {}
+        {{0 0} {1 1} {0 1}}
+        {{0 0} {1 1} {0 1} {1 0} {1 1}}
+        {{0 0} {1 1} {0 0} {1 0}}
+    } {
+        catch {::hand::order_inl $order 2 2} message
+        set message
+    }
+} -result {{order: no tiles} {order: 3 tiles, 2 x 2 = 4 expected} {order: 5 tiles, 2 x 2 = 4 expected} {order: tile "0 0" stands twice}}
+
+test hand-10.9 {a garbled tile or array size is an error} -body {
+    set messages [lmap order {
+        {{0 0} {1 1} {0 2} {1 0}}
+        {{0 0} {1 1} {0 x} {1 0}}
+        {{0 0} {1 1 0} {0 1} {1 0}}
+        {{0 0} {1 1} {0 0x1} {1 0}}
+        {{0 0} {1 1} {0 -1} {1 0}}
+    } {
+        catch {::hand::order_inl $order 2 2} message
+        set message
+    }]
+    catch {::hand::order_inl {{0 0} {1 1} {0 1} {1 0}} 2.0 2} rows
+    catch {::hand::order_inl {} 0 2} zero
+    list {*}$messages $rows $zero
+} -result {{order: tile "0 2" is outside the 2 x 2 array} {order: tile "0 x" is not a row and a column} {order: tile "1 1 0" is not a row and a column} {order: tile "0 0x1" is not a row and a column} {order: tile "0 -1" is not a row and a column} {order: rows "2.0" is not a whole count} {order: rows "0" is not a whole count}}
+
+test hand-10.10 {the section prints the bound line and passes both checks} -setup {
+    set saved [expr {[info exists ::hand::params] ? $::hand::params : {}}]
+} -body {
+    ::hand::reset
+    set ::hand::params [::hand::read_params [file join design params.tcl]]
+    ::hand::section_order
+    list [lsearch -inline -all $::hand::lines {order_*}] [::hand::failures] [llength $::hand::checks]
+} -cleanup {
+    set ::hand::params $saved
+} -result {{{order_centroid_lsb = 0.252982} {order_linear_lsb = 1.280000} {order_bound_lsb = 0.2530}} {} 2} -output {*} -match glob
+
+test hand-10.11 {sizes without the array's rows stop the section} -setup {
+    set saved [expr {[info exists ::hand::params] ? $::hand::params : {}}]
+} -body {
+    set ::hand::params [dict remove [::hand::read_params [file join design params.tcl]] msb_rows]
+    ::hand::section_order
+} -cleanup {
+    set ::hand::params $saved
+} -returnCodes error -result {params: no msb_rows for the switching order}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed ? 1 : 0}]

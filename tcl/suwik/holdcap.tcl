@@ -87,7 +87,7 @@ proc ::suwik::holdcap {args} {
         puts -nonewline $handle $text
         close $handle
     } message]} {
-        file delete -force $layout $netlist
+        catch {file delete -force $layout $netlist}
         catch {cellname delete $name -noprompt}
         fail holdcap $name "writing failed: $message"
     }

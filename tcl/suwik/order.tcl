@@ -11,7 +11,7 @@ namespace eval ::suwik {
 # check a row or column count for an order
 proc ::suwik::check_side {command option value kind} {
     variable max_side
-    if {![string is integer -strict $value]} {
+    if {![regexp {^(0|[1-9][0-9]*)$} $value]} {
         fail $command -$option "\"$value\" is not a whole number"
     }
     if {$value < 1 || $value > $max_side} {

@@ -1,0 +1,244 @@
+# Drawing of the tile_msb and tile_msb_dummy leaves
+
+# Coordinates are in um on the 5 nm grid, origin at the lower left corner of the
+# tile. The unit cell sits above a strip of output jogs and below its hold
+# capacitor, and every shared net crosses the tile from edge to edge, so that
+# tiles join by abutment.
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+puts "tile_msb: drawing"
+
+# Write a coordinate for Magic in um, refusing points off the 5 nm grid
+proc grid {value} {
+    set scaled [expr {$value * 200.0}]
+    set rounded [expr {round($scaled)}]
+    if {abs($scaled - $rounded) > 1e-6} {
+        error "coordinate $value is off the 5 nm grid"
+    }
+    return [format %.3fum [expr {$rounded / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    paint $layer
+}
+
+# Square pad of a layer about a point
+proc pad {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# metal1 to metal2
+proc via1_at {x y} {
+    pad metal1 $x $y 0.16
+    pad metal2 $x $y 0.16
+    pad via1 $x $y 0.13
+}
+
+# metal2 to metal3
+proc via2_at {x y} {
+    pad metal2 $x $y 0.185
+    pad metal3 $x $y 0.2
+    pad via2 $x $y 0.14
+}
+
+# metal3 to metal4
+proc via3_at {x y} {
+    pad metal3 $x $y 0.2
+    pad metal4 $x $y 0.2
+    pad via3 $x $y 0.16
+}
+
+# metal2 to metal4, with a metal3 pad of the layer's least area
+proc via23_at {x y} {
+    via2_at $x $y
+    via3_at $x $y
+    pad metal3 $x $y 0.25
+}
+
+proc pin {name index layer x1 y1 x2 y2 class use} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    label $name c $layer
+    port make $index
+    port $name class $class
+    port $name use $use
+}
+
+# Place an instance with its lower left corner at a point
+proc place {cell id x y} {
+    box values [grid $x] [grid $y] [grid $x] [grid $y]
+    getcell $cell
+    identify $id
+    select clear
+}
+
+# Tile size, the unit cell's offset and the hold capacitor's corner
+# The capacitor keeps 1.34 um from unrelated metal3 (capm.11), which sets its
+# corner beside the tracks and above H's via. Its wide bottom plate keeps
+# 0.4 um from the next tile's first track (met3.3d).
+set width 20.15
+set height 26.72
+set cell_y 1.80
+set cap_x 3.29
+set cap_y 11.32
+set cell_width 18.98
+
+# Shift a unit-cell coordinate up into the tile
+proc up {y} {
+    expr {$y + $::cell_y}
+}
+
+# Load the unit cell and the hold capacitor, which the build has written
+drc off
+addpath $root/build/mag
+load $here/unitcell_msb -silent
+load holdcap -silent
+
+# Draw what both tiles share
+proc draw_common {} {
+    global width height cap_x cap_y cell_width
+    place unitcell_msb cell0 0 $::cell_y
+    place holdcap ch0 $cap_x $cap_y
+
+    # draw the rails over the unit cell's own and on to the tile edge
+    foreach {bottom top} {0.00 0.48 5.55 6.03 8.55 9.03} {
+        rect metal1 0 [up $bottom] $width [up $top]
+    }
+
+    # run the column tracks over the whole tile
+    foreach {left right} {0.40 0.70 1.10 1.40 1.80 2.10} {
+        rect metal3 $left 0 $right $height
+    }
+
+    # run the VSS column up through the capacitor's bottom plate
+    rect metal3 $cap_x 0 [expr {$cap_x + 2.0}] $height
+    foreach y {0.24 5.79} {
+        via1_at 3.66 [up $y]
+        via2_at 3.66 [up $y]
+    }
+
+    # run the metal4 rails over the unit cell
+    foreach y {2.00 4.20 6.44 7.35} {
+        rect metal4 0 [up [expr {$y - 0.20}]] $width [up [expr {$y + 0.20}]]
+    }
+
+    # tie H to the capacitor's top plate, past its bottom edge
+    via23_at 16.30 [up 8.13]
+    rect metal4 16.10 [up 8.13] 16.50 [expr {$cap_y + 0.60}]
+}
+
+# Draw an active tile: shared pins joined to their tracks and rails
+proc draw_active {} {
+    global width height
+    cellname create tile_msb
+    load tile_msb -silent
+    draw_common
+
+    # jog ICAL, OUTP and OUTN down into the strip and over to their tracks
+    foreach {pin track level} {0.745 0.55 1.40 5.455 1.25 0.90 8.405 1.95 0.40} {
+        rect metal2 [expr {$pin - 0.10}] [expr {$level - 0.10}] [expr {$pin + 0.10}] [up 0.20]
+        rect metal2 $track [expr {$level - 0.10}] [expr {$pin + 0.10}] [expr {$level + 0.10}]
+        via2_at $track $level
+    }
+    rect metal2 0.365 1.215 0.845 1.585
+
+    # join VBN, VCAS, X and SAMPLE to their rails
+    via23_at 13.82 [up 2.00]
+    via23_at 6.93 [up 4.20]
+    via1_at 17.50 [up 6.44]
+    via23_at 17.50 [up 6.44]
+    via23_at 10.25 [up 7.35]
+
+    # cover the unit cell's own pins, so that the tile's labels sit on its own metal
+    rect metal2 0.00 [up 7.75] 0.26 [up 7.95]
+    rect metal2 0.00 [up 6.825] 0.26 [up 7.025]
+    rect metal2 18.72 [up 3.90] 18.98 [up 4.10]
+
+    # label ports in subcircuit order
+    pin D 1 metal2 0.00 [up 7.75] 0.26 [up 7.95] input signal
+    pin CAL 2 metal2 0.00 [up 6.825] 0.26 [up 7.025] input signal
+    pin SAMPLE 3 metal4 0 [up 7.15] $width [up 7.55] input signal
+    pin VBN 4 metal4 0 [up 1.80] $width [up 2.20] input signal
+    pin VCAS 5 metal4 0 [up 4.00] $width [up 4.40] input signal
+    pin H 6 metal2 18.72 [up 3.90] 18.98 [up 4.10] inout signal
+    pin X 7 metal4 0 [up 6.24] $width [up 6.64] inout signal
+    pin ICAL 8 metal3 0.40 0 0.70 $height inout signal
+    pin OUTP 9 metal3 1.10 0 1.40 $height output signal
+    pin OUTN 10 metal3 1.80 0 2.10 $height output signal
+    pin VDD 11 metal1 0 [up 8.55] $width [up 9.03] inout power
+    pin VSS 12 metal1 0 [up 0.00] $width [up 0.48] inout ground
+    pin VSS 12 metal3 $::cap_x 0 [expr {$::cap_x + 2.0}] $height inout ground
+}
+
+# Draw a dummy tile: every signal pin of the unit cell tied to VSS
+proc draw_dummy {} {
+    global width height
+    cellname create tile_msb_dummy
+    load tile_msb_dummy -silent
+    draw_common
+
+    # tie the bottom pins to the VSS rail under them
+    foreach x {0.745 5.455 6.93 8.405 13.82} {
+        via1_at $x [up 0.24]
+    }
+
+    # tie D, CAL and SAMPLE to the VSS strap at the left edge
+    rect metal2 0.00 [up 6.825] 0.30 [up 7.95]
+    rect metal1 0.00 [up 5.55] 0.30 [up 7.95]
+    via1_at 0.16 [up 7.35]
+
+    # tie H to the VSS strap at the right edge
+    rect metal2 18.395 [up 3.84] 19.16 [up 4.16]
+    via1_at 19.00 [up 4.00]
+    rect metal1 18.78 [up 3.84] 19.16 [up 4.16]
+
+    # tie X to the VSS strap beside it
+    rect metal1 18.98 [up 5.55] 19.30 [up 6.525]
+    rect metal1 18.98 [up 6.355] 19.30 [up 6.525]
+
+    # label ports in subcircuit order
+    pin SAMPLE 1 metal4 0 [up 7.15] $width [up 7.55] input signal
+    pin VBN 2 metal4 0 [up 1.80] $width [up 2.20] input signal
+    pin VCAS 3 metal4 0 [up 4.00] $width [up 4.40] input signal
+    pin X 4 metal4 0 [up 6.24] $width [up 6.64] inout signal
+    pin ICAL 5 metal3 0.40 0 0.70 $height inout signal
+    pin OUTP 6 metal3 1.10 0 1.40 $height output signal
+    pin OUTN 7 metal3 1.80 0 2.10 $height output signal
+    pin VDD 8 metal1 0 [up 8.55] $width [up 9.03] inout power
+    pin VSS 9 metal1 0 [up 0.00] $width [up 0.48] inout ground
+    pin VSS 9 metal3 $::cap_x 0 [expr {$::cap_x + 2.0}] $height inout ground
+}
+
+# Check a tile with Magic's rules and save it
+proc finish {cell} {
+    global here width height
+    load $cell -silent
+    select top cell
+    puts "$cell: [box values]"
+    drc on
+    drc check
+    drc catchup
+    set count [drc listall count total]
+    drc off
+    puts "$cell: Magic DRC errors: $count"
+    if {$count != 0} {
+        puts [drc listall why]
+    }
+    select clear
+    cellname timestamp $cell 1
+    save $here/$cell.mag
+    puts "$cell: wrote $here/$cell.mag"
+}
+
+# Magic goes on after an uncaught error in a script, so both tiles are drawn under catch.
+if {[catch {
+    draw_active
+    finish tile_msb
+    draw_dummy
+    finish tile_msb_dummy
+} message]} {
+    puts stderr "tile_msb: error: $message"
+    quit -noprompt
+}
+quit -noprompt

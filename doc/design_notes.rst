@@ -1,11 +1,12 @@
 Design notes
 ============
 
-These notes cover the first three steps of dac8: the calibrated MSB unit
+These notes cover the first four steps of dac8: the calibrated MSB unit
 cell, its hold capacitor, the hand analysis that sizes them and the
 cell-level benches, then the block schematic with its bias, LSB split and
-loads and the matched bench that judges it, and last the calibration round at
-transistor level with the calcycle and droop benches. Every figure names the
+loads and the matched bench that judges it, the calibration round at
+transistor level with the calcycle and droop benches, and last the MSB
+array. Every figure names the
 run that made it. The hand analysis figures
 come from ``tclsh hand/hand.tcl`` and stand in ``hand/report.txt``. The
 bench figures come from ``make test`` (its ``signoff run
@@ -548,6 +549,171 @@ I0. At Ch/10 the droop stays three times under the row, so the fault is not
 caught, and it is listed in ``signoff/pending`` with both figures. The bias
 decoupling capacitors are a cell of their own, ``decap``, so the fault cuts
 only the hold capacitors.
+
+The MSB array
+-------------
+
+The 16 MSB cells sit in a 4 x 4 array of tiles inside one ring of dummy
+tiles, 6 x 6 tiles in all, built by ``suwik::array`` from the recipe in
+``design/dac8.tcl``.
+
+A tile is a hand-drawn leaf, ``tile_msb``, that holds one ``unitcell_msb``,
+its hold capacitor ``holdcap`` and the wiring that joins them to the shared
+nets. The tile is a leaf rather than a capacitor placed by the array command
+for three reasons. The wiring between a cell, its capacitor and the shared
+tracks is layout work that is best drawn and checked once, by hand. The array
+command stays generic, because tiles join by abutment. The unit cell stays
+the one that ``cellcal`` and ``handover`` judge, and Ch is still drawn by
+``suwik::holdcap`` from ``design/params.tcl``, so the holdcap_tenth fault
+still reaches every tile. The recipe therefore names ``-cell tile_msb``
+where the plan's example names ``unitcell_msb``. ``leaf/tile_msb_draw.tcl``
+draws both tiles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - layer
+     - in the tile
+   * - metal1
+     - the cell's VSS and VDD rails, carried to the tile's right edge
+   * - metal2
+     - the cell's own wiring, and jogs under the cell from the ICAL, OUTP
+       and OUTN pins to their tracks
+   * - metal3
+     - tracks for ICAL, OUTP and OUTN from the bottom to the top edge at the
+       left, a 2 um VSS column that runs through Ch's bottom plate, and Ch's
+       bottom plate
+   * - metal4
+     - rails for VBN, VCAS, X and SAMPLE across the cell, and Ch's top plate
+       joined to H
+
+Every shared net crosses the tile from edge to edge, so a row of tiles joins
+its rails and a column joins its tracks by abutment. The VSS column and the
+bottom plates of Ch form one metal3 sheet up each column of the array. H
+rises from M1's gate through a via stack straight into Ch's top plate, about
+1.6 um of wire. Ch keeps 1.34 um from every metal3 that is not its bottom
+plate (capm.11), which sets its corner above H's via and to the right of the
+tracks. Its bottom plate keeps 0.4 um from the next tile's first track
+(met3.3d).
+
+The dummy tile ``tile_msb_dummy`` is the same tile with every signal pin of
+its unit cell (D, CAL, SAMPLE, VBN, VCAS, H, X, ICAL, OUTP and OUTN) tied to
+VSS. Its devices are all off and touch no shared net, and the shared rails
+and tracks only pass through it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - size
+     - area
+     - wiring capacitance
+   * - ``tile_msb``
+     - 20.15 x 26.72 um
+     - 538.4 um2
+     - 77.3 fF
+   * - ``tile_msb_dummy``
+     - 20.15 x 26.72 um
+     - 538.4 um2
+     - 38.3 fF
+   * - ``msb``
+     - 144.9 x 168.3 um (120.9 x 160.3 um of tiles)
+     - 24390 um2
+     - 2237 fF
+
+The figures are signoff's, from ``signoff run signoff/dac8.toml --only
+drc,lvs,pex`` on the recipe's build, where all three cells passed DRC, LVS
+and extraction. ``msb`` is held by LVS to ``leaf/msb.spice``, which is
+written by hand, so the array command's own netlist plays no part.
+
+``suwik::array`` places the tiles on the tile's pitch, all in one
+orientation, and joins each row rail with a vertical strap outside both
+sides of the array and each column track with a horizontal strap below it.
+It writes ``build/spice/msb.order``, which gives the tile of each
+thermometer line, and labels the tile pins D[k], CAL[k] and H[k] in the top
+cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - function
+   * - D[0] to D[15]
+     - steering of tile k; D[15] is the spare
+   * - CAL[0] to CAL[15]
+     - calibration line of tile k
+   * - H[0] to H[15]
+     - held node of tile k, for probes
+   * - SAMPLE, VBN, VCAS, X, ICAL
+     - shared control, bias and calibration nets
+   * - OUTP, OUTN
+     - current outputs
+   * - VDD, VSS
+     - supplies
+
+The switching order
+~~~~~~~~~~~~~~~~~~~
+
+The centroid order takes the tiles one at a time. Each step adds the tile
+that keeps smallest the running sum of positions, measured from the array
+centre, plus a quarter of the square of the running sum of squared radii,
+so that linear gradients and a bowl about the centre both stay near zero for
+every code. Ties go to the first tile row by row. The linear order takes
+the rows from the bottom.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row (from the bottom)
+     - tiles by thermometer line, left to right
+   * - 3
+     - 11, 15, 3, 5
+   * - 2
+     - 9, 13, 7, 1
+   * - 1
+     - 2, 0, 8, 10
+   * - 0
+     - 6, 4, 12, 14
+
+The hand analysis gives the INL that unit gradients leave after each order,
+in LSB for 1 % of I0 a tile pitch (a bowl of 1 % of I0 a pitch squared),
+with one tile carrying 16 LSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - order
+     - x
+     - y
+     - worst direction
+     - bowl
+   * - centroid
+     - 0.160
+     - 0.240
+     - 0.253
+     - 0.320
+   * - linear
+     - 0.320
+     - 1.280
+     - 1.280
+     - 0.640
+
+Calibration trims each cell to the reference, so a gradient bears only on
+the INL before calibration and on the trim window. A gradient of g % a pitch
+takes 2.12 g % of I0 from each margin of the window. The tile is not square,
+so a gradient given per um is 1.33 times larger in y than in x when it is
+written per pitch.
+
+The order check, ``scripts/order_check.py``, reads the GDS of ``msb``, takes
+each active tile's position and thermometer index from its D[k] label,
+computes the first-order error of every code for a unit gradient in the worst
+direction, and fails when the worst exceeds ``order_bound_lsb`` of the hand
+report, the centroid figure rounded up at the fourth decimal (0.2530 LSB).
+``make order`` runs it on the built array, and ``make test`` includes it. On
+the recipe's array it prints a worst of 0.2530 LSB at code 15, which passes.
+The linear_order fault builds the array in linear order in a copy, and the
+check then fails with a worst of 1.28 LSB at code 8. The check bounds the
+first-order error only, and the bowl is listed in ``signoff/pending``.
 
 Run times
 ---------

@@ -77,10 +77,10 @@ proc place {cell id x y} {
 # The capacitor keeps 1.34 um from unrelated metal3 (capm.11), which sets its
 # corner beside the tracks and above H's via. Its wide bottom plate keeps
 # 0.4 um from the next tile's first track (met3.3d).
-set width 20.15
+set width 20.85
 set height 26.72
 set cell_y 1.80
-set cap_x 3.29
+set cap_x 3.99
 set cap_y 11.32
 set cell_width 18.98
 
@@ -95,9 +95,15 @@ addpath $root/build/mag
 load $here/unitcell_msb -silent
 load holdcap -silent
 
+# Place the shared lines, tile x for the metal3 tracks and unit-cell y for
+# the metal4 rails. SAMPLE keeps a static rail from X, stays under H's wire
+# and keeps 5 um from the capacitor of the tile below, whose top plate is H.
+set tracks {ICAL {0.40 1.40} OUTP {1.80 2.10} OUTN {2.50 2.80}}
+set rails {X 0.90 VBN 2.00 SAMPLE 3.30 VCAS 4.20}
+
 # Draw what both tiles share
 proc draw_common {} {
-    global width height cap_x cap_y cell_width
+    global width height cap_x cap_y tracks rails
     place unitcell_msb cell0 0 $::cell_y
     place holdcap ch0 $cap_x $cap_y
 
@@ -107,19 +113,21 @@ proc draw_common {} {
     }
 
     # run the column tracks over the whole tile
-    foreach {left right} {0.40 0.70 1.10 1.40 1.80 2.10} {
-        rect metal3 $left 0 $right $height
+    foreach {name span} $tracks {
+        rect metal3 [lindex $span 0] 0 [lindex $span 1] $height
     }
 
-    # run the VSS column up through the capacitor's bottom plate
+    # run the VSS column up through the capacitor's bottom plate, two stacks a rail
     rect metal3 $cap_x 0 [expr {$cap_x + 2.0}] $height
     foreach y {0.24 5.79} {
-        via1_at 3.66 [up $y]
-        via2_at 3.66 [up $y]
+        foreach x {4.30 4.95} {
+            via1_at $x [up $y]
+            via2_at $x [up $y]
+        }
     }
 
     # run the metal4 rails over the unit cell
-    foreach y {2.00 4.20 6.44 7.35} {
+    foreach {name y} $rails {
         rect metal4 0 [up [expr {$y - 0.20}]] $width [up [expr {$y + 0.20}]]
     }
 
@@ -128,27 +136,56 @@ proc draw_common {} {
     rect metal4 16.10 [up 8.13] 16.50 [expr {$cap_y + 0.60}]
 }
 
+# Label the shared lines as ports, numbered from first
+proc label_shared {first names} {
+    global width height tracks rails
+    set classes {SAMPLE input VBN input VCAS input X inout ICAL inout OUTP output OUTN output}
+    set index $first
+    foreach name $names {
+        set class [dict get $classes $name]
+        if {[dict exists $rails $name]} {
+            set y [dict get $rails $name]
+            pin $name $index metal4 0 [up [expr {$y - 0.20}]] $width [up [expr {$y + 0.20}]] $class signal
+        } else {
+            lassign [dict get $tracks $name] left right
+            pin $name $index metal3 $left 0 $right $height $class signal
+        }
+        incr index
+    }
+}
+
 # Draw an active tile: shared pins joined to their tracks and rails
 proc draw_active {} {
-    global width height
+    global width height cap_x
     cellname create tile_msb
     load tile_msb -silent
     draw_common
 
-    # jog ICAL, OUTP and OUTN down into the strip and over to their tracks
-    foreach {pin track level} {0.745 0.55 1.40 5.455 1.25 0.90 8.405 1.95 0.40} {
+    # join ICAL to its track with two vias on the cell's pin
+    rect metal2 0.56 [up 0.115] 0.93 [up 0.935]
+    foreach y {0.30 0.75} {
+        via2_at 0.745 [up $y]
+    }
+
+    # jog OUTP and OUTN down into the strip and over to their tracks
+    foreach {pin track level} {5.455 1.95 1.20 8.405 2.65 0.50} {
         rect metal2 [expr {$pin - 0.10}] [expr {$level - 0.10}] [expr {$pin + 0.10}] [up 0.20]
         rect metal2 $track [expr {$level - 0.10}] [expr {$pin + 0.10}] [expr {$level + 0.10}]
         via2_at $track $level
     }
-    rect metal2 0.365 1.215 0.845 1.585
 
-    # join VBN, VCAS, X and SAMPLE to their rails
+    # join VBN and VCAS to their rails on their own lines
     via23_at 13.82 [up 2.00]
     via23_at 6.93 [up 4.20]
+
+    # bring X and SAMPLE over to their rails in metal3
     via1_at 17.50 [up 6.44]
-    via23_at 17.50 [up 6.44]
-    via23_at 10.25 [up 7.35]
+    via2_at 17.50 [up 6.44]
+    rect metal3 17.30 [up 0.90] 17.70 [up 6.44]
+    via3_at 17.50 [up 0.90]
+    via2_at 10.25 [up 7.35]
+    rect metal3 10.05 [up 3.30] 10.45 [up 7.35]
+    via3_at 10.25 [up 3.30]
 
     # cover the unit cell's own pins, so that the tile's labels sit on its own metal
     rect metal2 0.00 [up 7.75] 0.26 [up 7.95]
@@ -158,17 +195,12 @@ proc draw_active {} {
     # label ports in subcircuit order
     pin D 1 metal2 0.00 [up 7.75] 0.26 [up 7.95] input signal
     pin CAL 2 metal2 0.00 [up 6.825] 0.26 [up 7.025] input signal
-    pin SAMPLE 3 metal4 0 [up 7.15] $width [up 7.55] input signal
-    pin VBN 4 metal4 0 [up 1.80] $width [up 2.20] input signal
-    pin VCAS 5 metal4 0 [up 4.00] $width [up 4.40] input signal
+    label_shared 3 {SAMPLE VBN VCAS}
     pin H 6 metal2 18.72 [up 3.90] 18.98 [up 4.10] inout signal
-    pin X 7 metal4 0 [up 6.24] $width [up 6.64] inout signal
-    pin ICAL 8 metal3 0.40 0 0.70 $height inout signal
-    pin OUTP 9 metal3 1.10 0 1.40 $height output signal
-    pin OUTN 10 metal3 1.80 0 2.10 $height output signal
+    label_shared 7 {X ICAL OUTP OUTN}
     pin VDD 11 metal1 0 [up 8.55] $width [up 9.03] inout power
     pin VSS 12 metal1 0 [up 0.00] $width [up 0.48] inout ground
-    pin VSS 12 metal3 $::cap_x 0 [expr {$::cap_x + 2.0}] $height inout ground
+    pin VSS 12 metal3 $cap_x 0 [expr {$cap_x + 2.0}] $height inout ground
 }
 
 # Draw a dummy tile: every signal pin of the unit cell tied to VSS
@@ -195,16 +227,9 @@ proc draw_dummy {} {
 
     # tie X to the VSS strap beside it
     rect metal1 18.98 [up 5.55] 19.30 [up 6.525]
-    rect metal1 18.98 [up 6.355] 19.30 [up 6.525]
 
     # label ports in subcircuit order
-    pin SAMPLE 1 metal4 0 [up 7.15] $width [up 7.55] input signal
-    pin VBN 2 metal4 0 [up 1.80] $width [up 2.20] input signal
-    pin VCAS 3 metal4 0 [up 4.00] $width [up 4.40] input signal
-    pin X 4 metal4 0 [up 6.24] $width [up 6.64] inout signal
-    pin ICAL 5 metal3 0.40 0 0.70 $height inout signal
-    pin OUTP 6 metal3 1.10 0 1.40 $height output signal
-    pin OUTN 7 metal3 1.80 0 2.10 $height output signal
+    label_shared 1 {SAMPLE VBN VCAS X ICAL OUTP OUTN}
     pin VDD 8 metal1 0 [up 8.55] $width [up 9.03] inout power
     pin VSS 9 metal1 0 [up 0.00] $width [up 0.48] inout ground
     pin VSS 9 metal3 $::cap_x 0 [expr {$::cap_x + 2.0}] $height inout ground

@@ -85,6 +85,10 @@ test leaf-good {a leaf whose ports agree loads and returns its name} -constraint
     list [suwik::leaf load good_leaf -dir $cases] [cellname list self]
 } -result {good_leaf good_leaf}
 
+test leaf-port-order {ports numbered in another order than the .subckt fail} -constraints magic -body {
+    failure none {suwik::leaf load swapped_leaf -dir $cases}
+} -match glob -result {1 {suwik::leaf: swapped_leaf: */swapped_leaf.mag numbers its ports A B, against B A in */swapped_leaf.spice} {}}
+
 test leaf-continued {a .subckt line continued with + is read whole} -constraints magic -body {
     suwik::leaf load split_line -dir $cases
 } -result split_line

@@ -136,5 +136,12 @@ proc ::suwik::leaf_load {args} {
     if {[llength $problems] > 0} {
         fail leaf $name "$layout disagrees with $netlist: [join $problems {; }]"
     }
+
+    # compare the port numbers with the .subckt order, which arrays follow
+    set numbered [lmap port $expected {list [port $port index] $port}]
+    set drawn [lmap pair [lsort -integer -index 0 $numbered] {lindex $pair 1}]
+    if {$drawn ne $expected} {
+        fail leaf $name "$layout numbers its ports [join $drawn { }], against [join $expected { }] in $netlist"
+    }
     return $name
 }

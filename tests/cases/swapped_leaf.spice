@@ -1,0 +1,4 @@
+* swapped_leaf: suwik test leaf
+
+.subckt swapped_leaf B A
+.ends swapped_leaf

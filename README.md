@@ -16,8 +16,11 @@ cell. The whole block has a hand-written schematic, `leaf/dac8.spice`, with
 its bias, LSB split and loads, and the matched bench judges it on the
 schematic against the cal_spread, inl, dnl and node_voltage rows over 40
 mismatch samples at each corner. The calcycle and droop benches run the
-calibration round itself at transistor level on the same schematic. The
-array, the guard rings, the bias layout and the whole block layout follow. What is not met or not built yet is listed
+calibration round itself at transistor level on the same schematic. The 16
+MSB cells are tiled into a 4 x 4 common-centroid array with a ring of dummy
+tiles, which passes DRC, LVS and extraction, and a check of its own reads
+the switching order back from the GDS. The guard rings, the bias layout and
+the whole block layout follow. What is not met or not built yet is listed
 in `signoff/pending`.
 
 ## Setting up
@@ -49,8 +52,11 @@ load the package:
 magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 % lappend auto_path [file join [pwd] tcl]
 % package require suwik
+% suwik::holdcap holdcap -w 15 -l 15
 % suwik::leaf load unitcell_msb
-% suwik::holdcap holdcap -w 16 -l 16
+% suwik::leaf load tile_msb
+% suwik::leaf load tile_msb_dummy
+% suwik::array msb -cell tile_msb -rows 4 -cols 4 -order centroid -dummyring 1
 ```
 
 Each command that draws writes a Magic cell into `build/mag` and a SPICE
@@ -62,10 +68,21 @@ nothing is written.
 |---|---|
 | `suwik::leaf load NAME ?-dir DIR?` | loads `leaf/NAME.mag` and checks its port labels against the `.subckt` line of `leaf/NAME.spice` |
 | `suwik::holdcap NAME -w W -l L ?-device D?` | draws a `sky130_fd_pr__cap_mim_m3_1` capacitor of W x L um with ports TOP (top plate) and BOT |
+| `suwik::array NAME -cell C -rows R -cols K -order centroid\|linear -dummyring N ?-dummy D?` | tiles R x K cells C in the switching order inside N rings of the dummy D (default `C_dummy`), joins the shared nets with straps, and writes the order table `build/spice/NAME.order` beside the cell and its subcircuit |
 
 The holdcap sizes must lie on a 10 nm grid, because the kit's generator
-centres the plate on the origin. The pair, mirror, array, guard ring,
-channel and block commands come with the later steps.
+centres the plate on the origin. A leaf's port labels must be numbered in
+the order of its `.subckt` line.
+
+`suwik::array` works by abutment. A port of C whose label runs from the
+tile's left edge to its right edge is a row rail, one whose label runs from
+the bottom edge to the top edge is a column, and every other port belongs to
+the tile and becomes NAME[k] for the tile that carries thermometer line k.
+The rails are strapped outside both sides of the array and the columns
+below it. The centroid order keeps the centroid of the first n tiles near
+the array centre for every n, and the linear order fills the rows from the
+bottom. The pair, mirror, guard ring, channel and block commands come with
+the later steps.
 
 ## The unit cell
 
@@ -152,6 +169,14 @@ calcycle's calibrated slot edges, and the droop at both ends of the trim
 range within a factor of 2 of the hand figures and of the same sign. `make
 test` runs it.
 
+`make order` runs `scripts/order_check.py` on `build/gds/msb.gds`. It takes
+each active tile's position and thermometer line from its D[k] label, prints
+the first-order gradient error of every code, and fails with a line that
+begins `order: FAIL` when the worst exceeds `order_bound_lsb` of
+`hand/report.txt` (0.2530 LSB for a gradient of 1 % of I0 a tile pitch). A
+missing or garbled GDS, label or report line fails with `order: ERROR`.
+`make test` runs it too.
+
 ## Repository
 
 | path | holds |
@@ -161,7 +186,7 @@ test` runs it.
 | `design/` | the build recipe `dac8.tcl` and the sizes in `params.tcl` |
 | `hand/` | the hand analysis and the report it prints |
 | `benches/` | ngspice decks, one per bench |
-| `scripts/` | the numpy post-processing of the matched bench and the bench cross-checks |
+| `scripts/` | the numpy post-processing of the matched bench, the bench cross-checks and the layout-order check |
 | `signoff/` | `dac8.toml`, the specification's `dac8.limits.toml`, and `pending` |
 | `doc/` | the design notes and `design_review.rst` |
 | `tests/` | tcltest and pytest cases, `tests/cases/` for inputs written here, `tests/faults/` for planted faults |

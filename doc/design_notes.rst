@@ -580,12 +580,12 @@ draws both tiles.
      - the cell's own wiring, and jogs under the cell from the ICAL, OUTP
        and OUTN pins to their tracks
    * - metal3
-     - tracks for ICAL, OUTP and OUTN from the bottom to the top edge at the
-       left, a 2 um VSS column that runs through Ch's bottom plate, and Ch's
-       bottom plate
+     - tracks from the bottom to the top edge at the left, 1 um for ICAL and
+       0.3 um for OUTP and OUTN, a 2 um VSS column that runs through Ch's
+       bottom plate, and Ch's bottom plate
    * - metal4
-     - rails for VBN, VCAS, X and SAMPLE across the cell, and Ch's top plate
-       joined to H
+     - rails across the cell, from the bottom X, VBN, SAMPLE and VCAS, and
+       Ch's top plate joined to H
 
 Every shared net crosses the tile from edge to edge, so a row of tiles joins
 its rails and a column joins its tracks by abutment. The VSS column and the
@@ -595,6 +595,18 @@ rises from M1's gate through a via stack straight into Ch's top plate, about
 plate (capm.11), which sets its corner above H's via and to the right of the
 tracks. Its bottom plate keeps 0.4 um from the next tile's first track
 (met3.3d).
+
+The rails are ordered to keep SAMPLE away from X and from every H. A
+falling SAMPLE edge that reaches X passes into the held node of the cell
+under calibration while its S4 opens, and that charge is not returned when
+SAMPLE rises again. SAMPLE therefore has VBN between it and X, runs under
+H's wire in the cell, and keeps 5 um from the capacitor of the tile below,
+whose top plate is H. The extracted array has 3.6 fF from X to SAMPLE in
+all, and 0.03 fF from SAMPLE to each H (signoff's extraction). The step's
+review extracted 62 fF from X to SAMPLE in the first draft, where the two
+rails ran side by side, which moved a calibrated cell by up to 1 % of I0. ICAL carries I0 in calibration only, so its
+track's resistance moves node 3 in calibration and not in operation, which
+is why that track is 1 um wide (about 1.3 Ohm a tile pitch).
 
 The dummy tile ``tile_msb_dummy`` is the same tile with every signal pin of
 its unit cell (D, CAL, SAMPLE, VBN, VCAS, H, X, ICAL, OUTP and OUTN) tied to
@@ -609,17 +621,17 @@ and tracks only pass through it.
      - area
      - wiring capacitance
    * - ``tile_msb``
-     - 20.15 x 26.72 um
-     - 538.4 um2
-     - 77.3 fF
+     - 20.85 x 26.72 um
+     - 557.1 um2
+     - 80.6 fF
    * - ``tile_msb_dummy``
-     - 20.15 x 26.72 um
-     - 538.4 um2
-     - 38.3 fF
+     - 20.85 x 26.72 um
+     - 557.1 um2
+     - 40.1 fF
    * - ``msb``
-     - 144.9 x 168.3 um (120.9 x 160.3 um of tiles)
-     - 24390 um2
-     - 2237 fF
+     - 149.1 x 168.3 um (125.1 x 160.3 um of tiles)
+     - 25097 um2
+     - 2329 fF
 
 The figures are signoff's, from ``signoff run signoff/dac8.toml --only
 drc,lvs,pex`` on the recipe's build, where all three cells passed DRC, LVS
@@ -701,7 +713,7 @@ with one tile carrying 16 LSB.
 Calibration trims each cell to the reference, so a gradient bears only on
 the INL before calibration and on the trim window. A gradient of g % a pitch
 takes 2.12 g % of I0 from each margin of the window. The tile is not square,
-so a gradient given per um is 1.33 times larger in y than in x when it is
+so a gradient given per um is 1.28 times larger in y than in x when it is
 written per pitch.
 
 The order check, ``scripts/order_check.py``, reads the GDS of ``msb``, takes

@@ -12,8 +12,9 @@ runs and are not kept, so their figures are quoted as the reviewer gave
 them. The rows D1 to D6 come from the first step's own hand analysis and
 benches, E1 to E7 and B1 to B7 from the block step, and G1 to G3 from the
 review of the plan's change after the first step. The rows H1 to H4 come from
-the calibration round of step 3, and the last table from a fresh review of
-that step's changes.
+the calibration round of step 3, the table after them from a fresh review of
+that step's changes, and the last table (W1 to W8) from a fresh review of
+the MSB array of step 4.
 
 The steps are those of the plan's order of work: step 1 the hand
 analysis, the MSB tile and the repository, step 2 the block schematic with
@@ -674,3 +675,110 @@ holdcap_tenth run. Its decks are scratch runs and are not kept.
        the check reads only runs of its own.
      - The measured CI time (step 3).
 
+
+Review of the MSB array
+-----------------------
+
+A fresh reviewer had the specification, the plan, its reviews and this
+step's plan for the MSB tile, ``suwik::array`` and the order check. It
+worked on copies of the first draft of the tile: it built 3 x 3 and 6 x 6
+arrays in Magic, extracted them with capacitance only, ran three ngspice
+decks on the unit cell's schematic with the testbench bias and a resistor
+model of VSS and ICAL. It did not run signoff, the kit's KLayout deck,
+wire-resistance extraction or the matched bench. Its scripts are scratch
+work and are not kept, so its figures are quoted as it gave them. The fixes
+were made to the tile that signoff now checks, and the figures in the fix
+column come from signoff's extraction of ``msb``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - row
+     - failing case
+     - severity
+     - fix, or why none
+     - test or run
+   * - W1
+     - The SAMPLE rail ran 0.51 um beside the X rail, 1.73 fF a tile and
+       61.6 fF over the array. A falling SAMPLE edge pulled X down while
+       the calibrated cell's S4 opened, and the cell ended -0.15 to -0.43 %
+       of I0 off at tt with 0.1 ns edges (up to -1.01 % with 1 ns edges).
+       The matched bench holds X with a source, so it could not see this.
+     - high
+     - The rails are X, VBN, SAMPLE and VCAS from the bottom, so VBN lies
+       between SAMPLE and X and SAMPLE stays under H's wire. The extracted
+       array has 3.6 fF from X to SAMPLE and 0.03 fF from SAMPLE to each
+       H (0.65 fF in the draft). X carries 205 fF of array wiring against
+       the hand analysis's 40 fF, which slows the loop (the reviewer's
+       estimate is 720 ns of settling at ss against 629 ns) and stays
+       listed until the block's route is known.
+     - signoff's extraction of ``msb``; the calcycle cross-check on the
+       extracted block (step 7).
+   * - W2
+     - Magic shrinks a label to the paint of its own cell, so the tile's
+       VDD and VSS labels covered only the rail stubs the tile drew, and the
+       array would have taken them for per-tile pins. D, CAL and H floated
+       in the tile's own extraction.
+     - high
+     - The tile paints every rail across its width, the VSS column over its
+       height, and its own metal under D, CAL and H. ``suwik::array`` refuses
+       a rail or column label narrower than its metal's minimum width.
+     - signoff's LVS of ``tile_msb`` and ``msb``; tcltest array cases.
+   * - W3
+     - The ICAL track carries I0 in calibration only, so its resistance moves
+       V(3) in calibration and not in operation: 0.26 to 0.57 mV with a
+       0.5 um track and a 2 um strap, against a node_voltage margin under
+       1 mV.
+     - medium
+     - The ICAL track is 1 um wide, about 1.3 Ohm a tile pitch, and joins the
+       cell through two vias. The route to M2 in the block is still open.
+     - The nominal matched run with wire resistance (step 7).
+   * - W4
+     - The VSS drop across the array raises every H at ss by 22.5 mV a mV,
+       against 24.6 mV of room at ss. With 1 um straps and the port at a
+       corner the model gave 1.03 to 1.41 mV, over the room.
+     - medium
+     - The tile ties its VSS column to each metal1 rail with two via stacks.
+       The straps and the port belong to the block, and the drop is
+       listed in ``signoff/pending`` with the reviewer's budget of 0.3 mV.
+     - The nominal matched run with wire resistance at ss (step 7).
+   * - W5
+     - The draft tile was not DRC clean: capm.11 keeps unrelated metal3
+       1.34 um from the capacitor and met3.3d keeps 0.4 um from the
+       neighbour's plate, and the draft's FIXED_BBOX was saved at twice the
+       tile.
+     - medium
+     - The capacitor sits 3.99 um from the tile's left edge and 1.34 um
+       above H's via, and the tile sets no FIXED_BBOX. Magic's DRC of the
+       tiles and of a 3 x 3 arrangement, and signoff's DRC of ``msb``,
+       find no error.
+     - signoff's DRC of ``tile_msb``, ``tile_msb_dummy`` and ``msb``.
+   * - W6
+     - No via2 can land on a D or CAL line of the tile, and the only way to
+       an inner tile's pins is a seam 0.645 um wide. A trial route put
+       0.195 fF from CAL onto the neighbour's H, about 0.025 % of I0.
+     - medium
+     - None in this step. The pins must be brought up under the capacitor
+       before the channel is drawn, and ``signoff/pending`` says so under
+       the channel.
+     - The channel step (step 7).
+   * - W7
+     - The check's figure is the plan's first-order sum, not the INL. The
+       reviewer found the end-point INL of the 15 data cells 0.42 LSB and
+       0.68 LSB with the spare standing in, and an order with an INL of
+       0.19 LSB that fails the bound. The bound follows ``order.tcl``, so a
+       worse order there would move it.
+     - medium
+     - The figure stays the plan's. A change of ``order.tcl`` that moves the
+       4 x 4 figures fails ``tests/hand.test``, which holds them. The bowl is
+       listed in ``signoff/pending``. Tiles are never mirrored, and a label
+       off the grid fails the check.
+     - ``tests/hand.test``, ``tests/test_order_check.py``.
+   * - W8
+     - The dummy tiles carry every shared rail and track, 42 fF of X and
+       about 80 fF each of OUTP and OUTN.
+     - low
+     - None. The lines must pass through the ring to reach the straps, and
+       the cost is wiring capacitance only.
+     - signoff's extraction of ``msb``.

@@ -63,7 +63,7 @@ of H at every corner, where a single nfet at ss 125 C would not.
    * - ``unitcell_msb``
      - 18.98 x 9.03 um
      - 171.4 um2
-     - 33.0 fF
+     - 34.0 fF
    * - ``holdcap``
      - 15 x 15 um plate
      - 259.6 um2
@@ -187,9 +187,9 @@ the output error integrated across the edge and its peak, in LSB of 2 uA.
      - ss
      - ff
    * - ``cellcal`` residual, extracted
-     - 0.0095 %
-     - 0.0184 %
-     - 0.0150 %
+     - 0.0085 %
+     - 0.0056 %
+     - 0.0026 %
    * - ``cellcal`` residual, schematic
      - 0.0106 %
      - 0.0203 %
@@ -203,17 +203,21 @@ the output error integrated across the edge and its peak, in LSB of 2 uA.
      - 0.978 V
      - 0.877 V
    * - V(3) calibration against operation, extracted
-     - 0.97 mV
-     - 1.82 mV
-     - 0.33 mV
+     - 0.77 mV
+     - 0.66 mV
+     - 1.62 mV
    * - ``handover`` area, extracted
      - 10.1 LSB ns
      - 11.8 LSB ns
      - 8.9 LSB ns
    * - ``handover`` peak, extracted
-     - 20.5 LSB
-     - 18.8 LSB
-     - 21.9 LSB
+     - 20.0 LSB
+     - 18.4 LSB
+     - 21.2 LSB
+
+The extracted figures are those of the cell after the node 3 rework below,
+from ``signoff sim signoff/dac8.toml cellcal handover --corner tt|ss|ff``
+with wire resistance.
 
 The same ``handover`` deck with a 20 ns gap between the CAL edges gives
 169.1 LSB ns at tt on the schematic (``signoff sim signoff/dac8.toml
@@ -222,6 +226,76 @@ no gap. Growing the cascodes from 4/0.5 to 2 x 4/1.5 for node_voltage raised
 the area with no gap from 1.7 to 9.8 LSB ns on the schematic at tt, because
 the larger node 4 and 5 capacitance is switched at the edge. The settling
 bench of step 6 judges what that costs a full-scale step.
+
+Node 3 wiring
+~~~~~~~~~~~~~
+
+Node 3 carries I0 through S3 to ICAL in calibration and through S1 or S2 to
+a cascode in operation, so any difference between the two paths' wiring
+moves V(3) between the modes and does not calibrate out (later review G1).
+In the cell as first drawn, the node 4 and node 5 columns of the cascodes
+were li tapped by one contact at their foot, about 45 Ohm (1.4 mV at I0),
+and S3 sat 5 um further along the node 3 line than S1 and S2 (about 4 Ohm).
+The rework straps both cascode columns in metal1 over a full contact
+column and takes nodes 4 and 5 from the middle of the strap, moves the
+OUTP and OUTN straps to metal2, runs node 3 along the bottom of the cell
+with a wider run from S1 to S3, and taps ICAL through a three-cut via.
+Measured from the strap and the ICAL pin to M0's drain, the two paths now
+differ by about 0.1 mV. Probe labels N4 and N5 sit on the straps.
+
+``closedloop`` closes one cell's loop at an operating point, then holds H
+at the found value and puts the cell in operation with D high. It prints
+V(3) in calibration minus operation (``dv3_mv``, signed), H and the cell's
+operating current against its reference. The shift is the figure with wire
+resistance less the figure with capacitance only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - shift, wire resistance against capacitance only
+     - tt
+     - ss
+     - ff
+   * - V(3), first-drawn cell
+     - +1.95 mV
+     - +1.81 mV
+     - +2.00 mV
+   * - V(3), reworked cell
+     - +0.69 mV
+     - +0.64 mV
+     - +0.71 mV
+   * - H, first-drawn cell
+     - +13.1 mV
+     - +16.2 mV
+     - +11.7 mV
+   * - H, reworked cell
+     - +13.1 mV
+     - +16.2 mV
+     - +11.7 mV
+
+The figures come from ``signoff sim CONFIG closedloop --corner tt|ss|ff`` on
+the extracted cell, with the project's configuration for wire resistance and
+a scratch copy with ``parasitics = "c"`` for capacitance only. The
+first-drawn cell's figures were run with the same deck on a clone at the
+commit before the rework. With capacitance only, dv3_mv is -1.13, -0.10
+and -2.05 mV, the same as on the schematic.
+
+What is left of the V(3) shift is the cascodes' own source contacts and
+diffusion, about 0.76 mV, and what moves H is M0's own source contacts
+(0.38 mV at its source, times gm0 over gm1). The testbench's M6 and VBN copy
+are schematic devices, so the bench shows both. In the block they cancel
+only if M6 is drawn like M4 and M5 and the VBN copy like M0, which the
+calbias layout must do. A metal1 strap on M1's source lowered H's shift by
+0.4 mV but moved the whole trim window down, lowering H at the low end of
+the window by 0.13 mV, so it was left out.
+
+The rework holds or improves every ``cellcal`` and ``handover`` figure but
+two. The residual fell to 0.0085, 0.0056 and 0.0026 % from 0.0095, 0.0184
+and 0.0150 %, and dv3_mv at tt and ss to 0.77 and 0.66 mV from 0.97 and
+1.82 mV. At ff dv3_mv rose from 0.33 to 1.62 mV, because the first-drawn
+wiring's +2.0 mV had cancelled the testbench bias's own -2.05 mV there. The
+handover area at ss rose from 11.782 to 11.787 LSB ns, from the straps'
+capacitance. Both are listed in ``signoff/pending``.
 
 The block schematic
 -------------------

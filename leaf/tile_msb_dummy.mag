@@ -152,7 +152,7 @@ timestamp 1
 transform 1 0 0 0 1 360
 box 0 0 3796 1806
 use holdcap  ch0 build/mag
-timestamp 1797755941
+timestamp 1
 transform 1 0 798 0 1 2264
 box 0 0 3372 3080
 << labels >>

@@ -561,24 +561,24 @@ rect 716 988 750 1022
 rect 2022 988 2056 1022
 rect 2747 988 2781 1022
 rect 3585 1020 3619 1054
-rect 358 663 392 697
+rect 358 893 392 927
 rect 176 588 210 622
-rect 132 193 166 227
-rect 220 473 254 507
-rect 716 193 750 227
-rect 1074 663 1108 697
-rect 1664 663 1698 697
+rect 132 473 166 507
+rect 220 193 254 227
+rect 716 302 750 758
+rect 1074 893 1108 927
+rect 1664 893 1698 927
 rect 1256 588 1290 622
 rect 1482 588 1516 622
-rect 1212 193 1246 227
-rect 1300 473 1334 507
-rect 1438 473 1472 507
-rect 1526 193 1560 227
-rect 2022 193 2056 227
-rect 2380 663 2414 697
+rect 1212 473 1246 507
+rect 1300 193 1334 227
+rect 1438 193 1472 227
+rect 1526 473 1560 507
+rect 2022 302 2056 758
+rect 2380 893 2414 927
 rect 2518 162 2552 938
 rect 2976 883 3010 917
-rect 2976 473 3010 507
+rect 2976 193 3010 227
 rect 3434 162 3468 938
 rect 3682 791 3716 825
 rect 60 35 3736 69
@@ -687,74 +687,70 @@ rect 1412 988 2022 1022
 rect 2056 988 2072 1022
 rect 1412 979 2072 988
 rect 700 973 2072 979
+rect 349 936 401 942
+rect 349 878 401 884
+rect 1065 936 1117 942
+rect 1065 878 1117 884
+rect 1655 936 1707 942
+rect 1655 878 1707 884
+rect 2371 936 2423 942
+rect 2371 878 2423 884
 rect 2490 938 2580 1110
 rect 3579 1054 3625 1066
 rect 2738 1031 2790 1037
 rect 2738 973 2790 979
 rect 2970 1020 3585 1054
 rect 3619 1020 3625 1054
-rect 1065 709 1117 712
-rect 352 706 1117 709
-rect 352 697 1065 706
-rect 352 663 358 697
-rect 392 663 1065 697
-rect 352 654 1065 663
-rect 352 651 1117 654
-rect 1065 648 1117 651
-rect 1655 709 1707 712
-rect 1655 706 2420 709
-rect 1707 697 2420 706
-rect 1707 663 2380 697
-rect 2414 663 2420 697
-rect 1707 654 2420 663
-rect 1655 651 2420 654
-rect 1655 648 1707 651
+rect 710 758 756 770
 rect 167 631 219 637
 rect 167 573 219 579
+rect 123 520 175 526
+rect 123 334 175 340
+rect 710 302 716 758
+rect 750 507 756 758
+rect 2016 758 2062 770
 rect 1247 631 1299 637
 rect 1247 573 1299 579
 rect 1473 631 1525 637
 rect 1473 573 1525 579
-rect 214 507 260 519
-rect 1294 507 1340 519
-rect 1432 507 1478 519
-rect 2404 516 2456 522
-rect 214 473 220 507
-rect 254 473 1300 507
-rect 1334 473 1438 507
-rect 1472 473 2404 507
-rect 214 461 260 473
-rect 1294 461 1340 473
-rect 1432 461 1478 473
-rect 2404 458 2456 464
-rect 123 236 175 242
-rect 123 178 175 184
-rect 710 227 756 239
-rect 1206 227 1252 239
-rect 710 193 716 227
-rect 750 193 1212 227
-rect 1246 193 1252 227
-rect 710 181 756 193
-rect 1206 181 1252 193
-rect 1520 227 1566 239
-rect 2016 227 2062 239
-rect 1520 193 1526 227
-rect 1560 193 2022 227
-rect 2056 193 2062 227
-rect 1520 181 1566 193
-rect 2016 181 2062 193
+rect 1206 507 1252 519
+rect 750 473 1212 507
+rect 1246 473 1252 507
+rect 750 302 756 473
+rect 1206 461 1252 473
+rect 1520 507 1566 519
+rect 2016 507 2022 758
+rect 1520 473 1526 507
+rect 1560 473 2022 507
+rect 1520 461 1566 473
+rect 710 290 756 302
+rect 2016 302 2022 473
+rect 2056 302 2062 758
+rect 2016 290 2062 302
+rect 214 232 260 239
+rect 1294 232 1340 239
+rect 214 227 1340 232
+rect 1432 227 1478 239
+rect 2404 236 2456 242
+rect 214 193 220 227
+rect 254 193 1300 227
+rect 1334 193 1438 227
+rect 1472 193 2404 227
+rect 214 172 1340 193
+rect 1432 181 1478 193
+rect 2404 178 2456 184
 rect 2490 162 2518 938
 rect 2552 162 2580 938
 rect 2970 917 3016 1020
 rect 3579 1008 3625 1020
 rect 2970 883 2976 917
 rect 3010 883 3016 917
-rect 2614 516 2666 522
-rect 2970 507 3016 883
-rect 2666 473 2976 507
-rect 3010 473 3016 507
-rect 2614 458 2666 464
-rect 2970 461 3016 473
+rect 2614 236 2666 242
+rect 2970 227 3016 883
+rect 2666 193 2976 227
+rect 3010 193 3016 227
+rect 2614 178 2666 184
+rect 2970 181 3016 193
 rect 3406 938 3496 950
 rect 2490 96 2580 162
 rect 3406 162 3434 938
@@ -800,26 +796,41 @@ rect 1903 1359 1955 1368
 rect 1247 1242 1299 1294
 rect 1473 1242 1525 1294
 rect 1360 979 1412 1031
+rect 349 927 401 936
+rect 349 893 358 927
+rect 358 893 392 927
+rect 392 893 401 927
+rect 349 884 401 893
+rect 1065 927 1117 936
+rect 1065 893 1074 927
+rect 1074 893 1108 927
+rect 1108 893 1117 927
+rect 1065 884 1117 893
+rect 1655 927 1707 936
+rect 1655 893 1664 927
+rect 1664 893 1698 927
+rect 1698 893 1707 927
+rect 1655 884 1707 893
+rect 2371 927 2423 936
+rect 2371 893 2380 927
+rect 2380 893 2414 927
+rect 2414 893 2423 927
+rect 2371 884 2423 893
 rect 2738 1022 2790 1031
 rect 2738 988 2747 1022
 rect 2747 988 2781 1022
 rect 2781 988 2790 1022
 rect 2738 979 2790 988
-rect 1065 697 1117 706
-rect 1065 663 1074 697
-rect 1074 663 1108 697
-rect 1108 663 1117 697
-rect 1065 654 1117 663
-rect 1655 697 1707 706
-rect 1655 663 1664 697
-rect 1664 663 1698 697
-rect 1698 663 1707 697
-rect 1655 654 1707 663
 rect 167 622 219 631
 rect 167 588 176 622
 rect 176 588 210 622
 rect 210 588 219 622
 rect 167 579 219 588
+rect 123 507 175 520
+rect 123 473 132 507
+rect 132 473 166 507
+rect 166 473 175 507
+rect 123 340 175 473
 rect 1247 622 1299 631
 rect 1247 588 1256 622
 rect 1256 588 1290 622
@@ -830,13 +841,8 @@ rect 1473 588 1482 622
 rect 1482 588 1516 622
 rect 1516 588 1525 622
 rect 1473 579 1525 588
-rect 2404 464 2456 516
-rect 123 227 175 236
-rect 123 193 132 227
-rect 132 193 166 227
-rect 166 193 175 227
-rect 123 184 175 193
-rect 2614 464 2666 516
+rect 2404 184 2456 236
+rect 2614 184 2666 236
 rect 3673 825 3725 834
 rect 3673 791 3682 825
 rect 3682 791 3716 825
@@ -874,14 +880,16 @@ rect 1247 1294 1299 1300
 rect 1247 1236 1299 1242
 rect 1473 1294 1525 1300
 rect 1473 1236 1525 1242
-rect 1065 706 1117 712
-rect 1065 648 1117 654
+rect 349 936 401 942
+rect 1065 936 1117 942
+rect 401 890 1065 930
+rect 349 878 401 884
+rect 1065 878 1117 884
 rect 167 631 219 637
 rect 167 573 219 579
-rect 123 236 175 242
-rect 123 178 175 184
-rect 129 0 169 178
-rect 1071 0 1111 648
+rect 123 520 175 526
+rect 123 0 175 340
+rect 1071 0 1111 878
 rect 1253 637 1293 1236
 rect 1360 1031 1412 1037
 rect 1360 973 1412 979
@@ -891,16 +899,19 @@ rect 1366 0 1406 973
 rect 1479 637 1519 1236
 rect 2738 1031 2790 1037
 rect 2738 973 2790 979
-rect 1655 706 1707 712
-rect 1655 648 1707 654
+rect 1655 936 1707 942
+rect 2371 936 2423 942
+rect 1707 890 2371 930
+rect 1655 878 1707 884
+rect 2371 878 2423 884
 rect 1473 631 1525 637
 rect 1473 573 1525 579
-rect 1661 0 1701 648
-rect 2404 516 2456 522
-rect 2614 516 2666 522
-rect 2456 470 2614 510
-rect 2404 458 2456 464
-rect 2614 458 2666 464
+rect 1661 0 1701 878
+rect 2404 236 2456 242
+rect 2614 236 2666 242
+rect 2456 190 2614 230
+rect 2404 178 2456 184
+rect 2614 178 2666 184
 rect 2744 0 2784 973
 rect 3679 840 3719 1594
 rect 3673 834 3725 840
@@ -932,5 +943,7 @@ rlabel metal1 0 1710 3796 1806 0 VDD
 port 11 nsew power bidirectional
 rlabel metal1 0 0 3796 96 0 VSS
 port 12 nsew ground bidirectional
-rlabel metal1 900 473 940 507 0 N3
+rlabel metal1 900 193 940 227 0 N3
+rlabel metal1 713 470 753 510 0 N4
+rlabel metal1 2019 470 2059 510 0 N5
 << end >>

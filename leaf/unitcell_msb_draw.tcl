@@ -112,14 +112,18 @@ foreach {left drop strap} {1.73 3.725 0.145 8.26 0.145 3.725} {
     gate_pad [expr {$left + 1.935}] 5.025
     mcon_pad [expr {$left + 1.935}] 5.025
 
-    # strap the outer columns, dropping the one nearer the switches to the bottom edge
-    via_stack [expr {$left + $drop}] 3.40
-    mcon_pad [expr {$left + $strap}] 3.40
-    rect metal1 [expr {$left + 0.03}] 3.255 [expr {$left + 3.84}] 3.545
-    rect metal2 [expr {$left + $drop - 0.10}] 0.00 [expr {$left + $drop + 0.10}] 3.40
+    # strap the outer columns in metal2, dropping the one nearer the switches to the bottom edge
+    via_stack [expr {$left + $drop}] 4.55
+    via_stack [expr {$left + $strap}] 4.55
+    rect metal2 [expr {$left + 0.015}] 4.45 [expr {$left + 3.855}] 4.65
+    rect metal2 [expr {$left + $drop - 0.10}] 0.00 [expr {$left + $drop + 0.10}] 4.55
 
-    # tap the inner column for node 4 or 5
-    mcon_pad [expr {$left + 1.935}] 1.05
+    # strap the inner column for node 4 or 5 in metal1 above the node 3 line
+    # The column carries I0 in operation. Left in li and tapped at its lower end, it moved
+    # node 3 by about 1.4 mV against calibration, so node 4 or 5 now leaves mid-strap.
+    set inner [expr {$left + 1.935}]
+    rect metal1 [expr {$inner - 0.115}] 1.45 [expr {$inner + 0.115}] 3.85
+    rect mcon [expr {$inner - 0.085}] 1.51 [expr {$inner + 0.085}] 3.79
 }
 
 # Draw the unit source M0, two fingers around a shared drain
@@ -283,34 +287,42 @@ rect metal2 18.395 4.04 18.595 8.13
 via_stack 18.495 4.04
 rect metal2 18.395 3.90 18.98 4.10
 
-# Route node 3 from the switches past the cascodes to M0
+# Route node 3 from the switches past the cascodes to M0, under the node 4 and 5 straps
+# The line is widest on its run from S1 over to S3, which only S3's current takes, so
+# that S3 sees nearly the same resistance from M0 as S1 and S2 do.
 foreach x {1.185 6.585 7.275} {
-    mcon_pad $x 2.45
+    mcon_pad $x 1.05
 }
-rect metal1 1.07 2.365 12.28 2.535
+rect metal1 1.07 0.86 6.70 1.16
+rect metal1 6.70 0.965 12.28 1.135
 
 # Hop node 3 over the left M0 source strap in metal2
-via_pad 12.15 2.45
-rect metal2 12.15 2.35 13.20 2.55
-via_pad 13.20 2.45
-rect metal1 13.07 2.365 15.08 2.535
-mcon_pad 14.965 2.45
+via_pad 12.15 1.05
+rect metal2 12.15 0.95 13.20 1.15
+via_pad 13.20 1.05
+rect metal1 13.07 0.965 15.08 1.135
+mcon_pad 14.965 1.05
 
 # Take node 3 up the drain column and over to M1
 mcon_pad 14.965 4.50
-rect metal1 14.85 2.305 15.08 5.27
+rect metal1 14.85 0.905 15.08 5.27
 rect metal1 14.85 5.10 18.125 5.27
 mcon_pad 18.01 5.185
 
-# Route nodes 4 and 5 from the cascodes to the switches, mirrored
-mcon_pad 6.145 1.05
-rect metal1 3.55 0.965 6.26 1.135
-mcon_pad 7.715 1.05
-rect metal1 7.60 0.965 10.31 1.135
+# Route nodes 4 and 5 from the middle of the cascode straps to the switches, mirrored
+mcon_pad 6.145 2.45
+rect metal1 3.55 2.365 6.26 2.535
+mcon_pad 7.715 2.45
+rect metal1 7.60 2.365 10.31 2.535
 
 # Bring ICAL to the bottom edge
-via_stack 0.745 1.05
-rect metal2 0.645 0.00 0.845 1.05
+# Its via is three cuts tall, so that the path from ICAL to S3 matches the metal1 run
+# from the cascode strap to S1 or S2.
+rect metal1 0.615 1.67 0.875 2.63
+rect metal2 0.615 1.67 0.875 2.63
+rect via1 0.615 1.70 0.875 2.60
+rect mcon 0.66 2.365 0.83 2.535
+rect metal2 0.615 0.00 0.875 1.67
 
 # Bring VCAS and VBN to the bottom edge
 rect metal1 3.50 4.865 10.36 5.185
@@ -333,9 +345,13 @@ pin OUTN 10 metal2 8.305 0.00 8.505 0.20 output signal
 pin VDD 11 metal1 0.00 8.55 18.98 9.03 inout power
 pin VSS 12 metal1 0.00 0.00 18.98 0.48 inout ground
 
-# Label node 3 for probing
-box values [grid 4.50] [grid 2.305] [grid 4.70] [grid 2.595]
+# Label nodes 3, 4 and 5 for probing
+box values [grid 4.50] [grid 0.965] [grid 4.70] [grid 1.135]
 label N3 c metal1
+foreach {name x} {N4 3.665 N5 10.195} {
+    box values [grid [expr {$x - 0.10}]] [grid 2.35] [grid [expr {$x + 0.10}]] [grid 2.55]
+    label $name c metal1
+}
 
 # Pin the timestamp so that every run writes the same file
 select clear

@@ -77,6 +77,9 @@ proc ::suwik::holdcap {args} {
         "XC1 TOP BOT $device w=$width l=$length" \
         ".ends $name" \
         ""] \n]
+    # Pin the timestamp, so that the tile leaves that use the capacitor are
+    # written the same on every build.
+    cellname timestamp $name 1
     if {[catch {
         save_cell $name [folder mag]
         if {![file isfile $layout]} {

@@ -144,6 +144,7 @@ writes `hand/report.txt`.
 |---|---|---|
 | `benches/matched.sp` | dac8, 40 mismatch samples at each corner | `spread_pct`, `inl_lsb`, `dnl_lsb`, `dv3_mv`, `inl_uncal_lsb` through `scripts/matched_post.py` |
 | `benches/cellcal.sp` | one unit cell with a testbench bias | held voltages and the worst calibrated error over the trim window |
+| `benches/closedloop.sp` | one unit cell, loop closed at an operating point, then held | `dv3_mv` (V(3) in calibration minus operation, signed), `h_v`, `error_pct` |
 | `benches/handover.sp` | three unit cells | the output error across a CAL edge |
 | `benches/calcycle.sp` | dac8, the spare's slot and three cells' slots at mid-scale | `residual_pct`, `edge_area_lsb_ns`, `edge_peak_lsb`, each source's error and current |
 | `benches/droop.sp` | dac8 at ff 125 C, one cell held 20 us while the round runs | `droop_pct`, and the signed droop at each end of the trim range |

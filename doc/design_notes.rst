@@ -641,7 +641,9 @@ the one that ``cellcal`` and ``handover`` judge, and Ch is still drawn by
 ``suwik::holdcap`` from ``design/params.tcl``, so the holdcap_tenth fault
 still reaches every tile. The recipe therefore names ``-cell tile_msb``
 where the plan's example names ``unitcell_msb``. ``leaf/tile_msb_draw.tcl``
-draws both tiles.
+draws both tiles around the built ``holdcap``, so it runs from the project's
+root after ``make``, and ``leaf/drawing.tcl`` holds the helpers that it
+shares with ``leaf/unitcell_msb_draw.tcl``.
 
 .. list-table::
    :header-rows: 1

@@ -9,20 +9,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 puts "tile_msb: drawing"
 
-# Write a coordinate for Magic in um, refusing points off the 5 nm grid
-proc grid {value} {
-    set scaled [expr {$value * 200.0}]
-    set rounded [expr {round($scaled)}]
-    if {abs($scaled - $rounded) > 1e-6} {
-        error "coordinate $value is off the 5 nm grid"
-    }
-    return [format %.3fum [expr {$rounded / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    paint $layer
-}
+source [file join $here drawing.tcl]
 
 # Square pad of a layer about a point
 proc pad {layer x y half} {
@@ -55,14 +42,6 @@ proc via23_at {x y} {
     via2_at $x $y
     via3_at $x $y
     pad metal3 $x $y 0.25
-}
-
-proc pin {name index layer x1 y1 x2 y2 class use} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    label $name c $layer
-    port make $index
-    port $name class $class
-    port $name use $use
 }
 
 # Place an instance with its lower left corner at a point

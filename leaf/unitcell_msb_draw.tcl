@@ -5,20 +5,7 @@
 set here [file dirname [file normalize [info script]]]
 puts "unitcell_msb: drawing"
 
-# Write a coordinate for Magic in um, refusing points off the 5 nm grid
-proc grid {value} {
-    set scaled [expr {$value * 200.0}]
-    set rounded [expr {round($scaled)}]
-    if {abs($scaled - $rounded) > 1e-6} {
-        error "coordinate $value is off the 5 nm grid"
-    }
-    return [format %.3fum [expr {$rounded / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    paint $layer
-}
+source [file join $here drawing.tcl]
 
 # Diffusion contact column with li reaching 0.08 past both ends
 proc column {contact x y1 y2} {
@@ -50,14 +37,6 @@ proc via_pad {x y} {
 proc via_stack {x y} {
     via_pad $x $y
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-
-proc pin {name index layer x1 y1 x2 y2 class use} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    label $name c $layer
-    port make $index
-    port $name class $class
-    port $name use $use
 }
 
 # Start from a new cell, so that an older leaf on the search path is never loaded

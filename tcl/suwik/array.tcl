@@ -124,17 +124,7 @@ proc ::suwik::array {args} {
     }
     lappend order_lines ""
     if {[catch {
-        save_cell $name [folder mag]
-        if {![file isfile $layout]} {
-            error "Magic did not write $layout"
-        }
-        folder spice
-        set handle [open $netlist w]
-        puts -nonewline $handle $text
-        close $handle
-        set handle [open $table w]
-        puts -nonewline $handle [join $order_lines \n]
-        close $handle
+        save_views $name $layout [list $netlist $text $table [join $order_lines \n]]
     } message]} {
         foreach path [list $layout $netlist $table] {
             catch {file delete -force $path}

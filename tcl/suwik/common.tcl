@@ -91,3 +91,29 @@ proc ::suwik::folder {kind} {
     file mkdir $path
     return $path
 }
+
+# save a cell into a folder
+proc ::suwik::save_cell {name folder} {
+    # Magic renames a cell that is saved under a path, so save from inside the folder.
+    set here [pwd]
+    cd $folder
+    try {
+        save $name
+    } finally {
+        cd $here
+    }
+}
+
+# save a cell into the mag folder and write its text files beside it
+proc ::suwik::save_views {name layout files} {
+    save_cell $name [folder mag]
+    if {![file isfile $layout]} {
+        error "Magic did not write $layout"
+    }
+    folder spice
+    foreach {path text} $files {
+        set handle [open $path w]
+        puts -nonewline $handle $text
+        close $handle
+    }
+}

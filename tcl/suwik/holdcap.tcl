@@ -81,32 +81,13 @@ proc ::suwik::holdcap {args} {
     # written the same on every build.
     cellname timestamp $name 1
     if {[catch {
-        save_cell $name [folder mag]
-        if {![file isfile $layout]} {
-            error "Magic did not write $layout"
-        }
-        folder spice
-        set handle [open $netlist w]
-        puts -nonewline $handle $text
-        close $handle
+        save_views $name $layout [list $netlist $text]
     } message]} {
         catch {file delete -force $layout $netlist}
         catch {cellname delete $name -noprompt}
         fail holdcap $name "writing failed: $message"
     }
     return $name
-}
-
-# save a cell into a folder
-proc ::suwik::save_cell {name folder} {
-    # Magic renames a cell that is saved under a path, so save from inside the folder.
-    set here [pwd]
-    cd $folder
-    try {
-        save $name
-    } finally {
-        cd $here
-    }
 }
 
 # draw the capacitor, its pins and port labels in a new cell

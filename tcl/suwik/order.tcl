@@ -75,18 +75,13 @@ proc ::suwik::switching_order {kind rows cols {command array}} {
             if {$best eq "" || $cost < $best_cost - 1e-9} {
                 set best $index
                 set best_cost $cost
+                set best_sums [list $next_x $next_y $next_q]
             }
             incr index
         }
-        set tile [lindex $tiles $best]
+        lappend order [lindex $tiles $best]
         set tiles [lreplace $tiles $best $best]
-        lappend order $tile
-        lassign $tile row col
-        set x [expr {$col - $centre_x}]
-        set y [expr {$row - $centre_y}]
-        set sum_x [expr {$sum_x + $x}]
-        set sum_y [expr {$sum_y + $y}]
-        set sum_q [expr {$sum_q + $x * $x + $y * $y - $mean_square}]
+        lassign $best_sums sum_x sum_y sum_q
     }
     return $order
 }

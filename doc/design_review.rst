@@ -519,9 +519,14 @@ gapless edge and the budget table), as the plan gives them.
        resistance at tt, ss and ff whose per-source shift is added to the
        Monte Carlo worst, failing CI when the sum misses node_voltage or H
        passes the reference's room.
-     - Not covered yet. The node 3 rework comes with the MSB array (step 4)
-       and the nominal run with wire resistance with the block (step 7);
-       both stand in ``signoff/pending``.
+     - Partly. In step 4 the cascodes' node 4 and 5 columns were strapped
+       and node 3 rerouted, and the ``closedloop`` bench now gives a V(3)
+       shift of 0.69, 0.64 and 0.71 mV at tt, ss and ff against 1.95, 1.81
+       and 2.00 mV before. The rest, and H's 12 to 16 mV, come from the
+       cascodes' and M0's own source contacts, which cancel only against
+       a bias drawn alike (calbias, step 6). The nominal run with wire
+       resistance comes with the block (step 7). Both stand in
+       ``signoff/pending``.
    * - G2
      - With 1 fF from SAMPLE to one H and from a CAL line to another, an
        all-CAL-high injection transient read -3.54 and 0.00 mV where real

@@ -653,8 +653,8 @@ shares with ``leaf/unitcell_msb_draw.tcl``.
    * - metal1
      - the cell's VSS and VDD rails, carried to the tile's right edge
    * - metal2
-     - the cell's own wiring, and jogs under the cell from the ICAL, OUTP
-       and OUTN pins to their tracks
+     - the cell's own wiring, and jogs under the cell from the OUTP and OUTN
+       pins to their tracks
    * - metal3
      - tracks from the bottom to the top edge at the left, 1 um for ICAL and
        0.3 um for OUTP and OUTN, a 2 um VSS column that runs through Ch's
@@ -680,13 +680,16 @@ H's wire in the cell, and keeps 5 um from the capacitor of the tile below,
 whose top plate is H. The extracted array has 3.6 fF from X to SAMPLE in
 all, and 0.03 fF from SAMPLE to each H (signoff's extraction). The step's
 review extracted 62 fF from X to SAMPLE in the first draft, where the two
-rails ran side by side, which moved a calibrated cell by up to 1 % of I0. ICAL carries I0 in calibration only, so its
-track's resistance moves node 3 in calibration and not in operation, which
-is why that track is 1 um wide (about 1.3 Ohm a tile pitch).
+rails ran side by side, which moved a calibrated cell by up to 1 % of I0.
+
+ICAL carries I0 in calibration only, so its track's resistance moves node 3
+in calibration and not in operation. That track is therefore 1 um wide
+(about 1.3 Ohm a tile pitch) and meets the cell's ICAL pin through two vias.
 
 The dummy tile ``tile_msb_dummy`` is the same tile with every signal pin of
 its unit cell (D, CAL, SAMPLE, VBN, VCAS, H, X, ICAL, OUTP and OUTN) tied to
-VSS. Its devices are all off and touch no shared net, and the shared rails
+VSS. It carries no current, because M0, M1 and both cascodes have their
+gates at VSS, and none of its devices touches a shared net. The shared rails
 and tracks only pass through it.
 
 .. list-table::
@@ -699,19 +702,19 @@ and tracks only pass through it.
    * - ``tile_msb``
      - 20.85 x 26.72 um
      - 557.1 um2
-     - 80.6 fF
+     - 81.9 fF
    * - ``tile_msb_dummy``
      - 20.85 x 26.72 um
      - 557.1 um2
-     - 40.1 fF
+     - 41.1 fF
    * - ``msb``
      - 149.1 x 168.3 um (125.1 x 160.3 um of tiles)
      - 25097 um2
-     - 2329 fF
+     - 2368 fF
 
-The figures are signoff's, from ``signoff run signoff/dac8.toml --only
-drc,lvs,pex`` on the recipe's build, where all three cells passed DRC, LVS
-and extraction. ``msb`` is held by LVS to ``leaf/msb.spice``, which is
+The figures are signoff's, from ``signoff run signoff/dac8.toml`` in
+``.ci/run`` on a clean clone, where all three cells passed DRC, LVS and
+extraction. ``msb`` is held by LVS to ``leaf/msb.spice``, which is
 written by hand, so the array command's own netlist plays no part.
 
 ``suwik::array`` places the tiles on the tile's pitch, all in one
@@ -864,6 +867,14 @@ signoff's checks in ``make test`` on an 8-core machine.
      - 10.7 min of wall time, 50 min of CPU
    * - ``.ci/run`` on a clean clone, step 3, held to 2 cores by ``taskset``
      - 22.5 min of wall time, 41.5 min of CPU
+   * - ``matched``, one run with no mismatch, tt, on the day of step 4
+     - 39.5 s (step 4 commit), 38.5 s (step 3 commit)
+   * - signoff drc, lvs and pex of six cells with ``msb``, step 4
+     - 23 s, 13 s and 13 s
+   * - ``.ci/run`` on a clean clone, step 4, 8 cores
+     - 27.6 min of wall time, 134.8 min of CPU
+   * - ``.ci/run`` on a clean clone of the step 3 commit, the same day
+     - 26.5 min of wall time, 121.3 min of CPU
 
 Wire resistance makes the extracted cell's transient more than ten times
 slower than the schematic's, which is the cost to watch when the matched
@@ -885,3 +896,10 @@ runs with wire resistance gave the same figures to every printed digit in
 a third of the time, so it is kept on both. On the block schematic KLU made
 a calcycle run take over 9 minutes before it was stopped, so the schematic
 benches keep the default solver.
+
+On the day of step 4 the machine ran the same matched run in 38.5 s that
+took 21 s at step 3, and a clean-clone CI of the step 3 commit took 121.3
+CPU minutes against 41.5. Step 4 adds 13.5 CPU minutes to it (the array's
+sign-off checks, the linear_order fault, the ``closedloop`` runs and the new
+tests) and 1.1 minutes of wall time on 8 cores. At 134.8 CPU minutes a
+2-core machine would need over an hour, which ``signoff/pending`` lists.

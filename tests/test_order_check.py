@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "order_check.py"
 CASES = ROOT / "tests" / "cases"
 
-# Tile of the MSB array in dbu of 1 nm, one dummy ring, D label of the unit cell's left pin
+# Tile pitch in dbu of 1 nm, that of the first planned MSB tile, one dummy ring, D label near the left edge
 PITCH = (19520, 25930)
 RING = 1
 OFFSET = (300, 2500)

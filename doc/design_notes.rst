@@ -872,7 +872,8 @@ signoff's checks in ``make test`` on an 8-core machine.
    * - signoff drc, lvs and pex of six cells with ``msb``, step 4
      - 23 s, 13 s and 13 s
    * - ``.ci/run`` on a clean clone, step 4, 8 cores
-     - 27.6 min of wall time, 134.8 min of CPU
+     - 27.6 min of wall time, 134.8 min of CPU; 21.1 min and 101.7 min
+       later the same day
    * - ``.ci/run`` on a clean clone of the step 3 commit, the same day
      - 26.5 min of wall time, 121.3 min of CPU
 
@@ -901,5 +902,8 @@ On the day of step 4 the machine ran the same matched run in 38.5 s that
 took 21 s at step 3, and a clean-clone CI of the step 3 commit took 121.3
 CPU minutes against 41.5. Step 4 adds 13.5 CPU minutes to it (the array's
 sign-off checks, the linear_order fault, the ``closedloop`` runs and the new
-tests) and 1.1 minutes of wall time on 8 cores. At 134.8 CPU minutes a
-2-core machine would need over an hour, which ``signoff/pending`` lists.
+tests) and 1.1 minutes of wall time on 8 cores, between two runs taken
+back to back. A later run of the step 4 commit took 101.7 CPU minutes, so
+the machine's speed varied by a third within the day. At 101.7 to 134.8 CPU
+minutes a 2-core machine would need 51 to 67 minutes, which
+``signoff/pending`` lists.

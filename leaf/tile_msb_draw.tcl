@@ -61,7 +61,6 @@ set height 26.72
 set cell_y 1.80
 set cap_x 3.99
 set cap_y 11.32
-set cell_width 18.98
 
 # Shift a unit-cell coordinate up into the tile
 proc up {y} {
@@ -219,7 +218,12 @@ proc finish {cell} {
     global here width height
     load $cell -silent
     select top cell
-    puts "$cell: [box values]"
+
+    # refuse a tile whose box is not its pitch, which abutment relies on
+    set wanted [list 0 0 [expr {round($width * 200)}] [expr {round($height * 200)}]]
+    if {[box values] ne $wanted} {
+        error "$cell spans [box values], not $wanted"
+    }
     drc on
     drc check
     drc catchup

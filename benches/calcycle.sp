@@ -124,14 +124,14 @@ rhicall xdut.icall sicall 1e15
 
 * current into node 3 of cell 14 that puts its H at either end of the trim
 * range, for two operating points only
-ikick 0 xdut.xc14.n3 0
+ikick 0 xdut.xmsb.xt14.xcell.n3 0
 
 * Cells 0, 1 and 2 have M0 at the strong end of the trim range, 3.4 % of I0
 * (four sigma of M0 and its VBN copy) drawn from node 3, so their loops are
 * the slowest and cell 1 travels the whole range.
-ioffset0 xdut.xc0.n3 0 {0.034*i0}
-ioffset1 xdut.xc1.n3 0 {0.034*i0}
-ioffset2 xdut.xc2.n3 0 {0.034*i0}
+ioffset0 xdut.xmsb.xt0.xcell.n3 0 {0.034*i0}
+ioffset1 xdut.xmsb.xt1.xcell.n3 0 {0.034*i0}
+ioffset2 xdut.xmsb.xt2.xcell.n3 0 {0.034*i0}
 
 .ic v(xdut.h0)={h0} v(xdut.h1)={h1} v(xdut.h2)={h2} v(xdut.h3)={h3}
 + v(xdut.h4)={h4} v(xdut.h5)={h5} v(xdut.h6)={h6} v(xdut.h7)={h7}
@@ -142,7 +142,7 @@ ioffset2 xdut.xc2.n3 0 {0.034*i0}
 * starting guesses for the operating points
 .nodeset v(xdut.vref)=0.47 v(xdut.vbn)=0.80 v(xdut.vcas)=1.35 v(xdut.vg2)=1.21
 + v(xdut.ical)=0.47 v(xdut.icall)=0.47
-+ v(xdut.xlsb.div)=0.47 v(xdut.xc0.n3)=0.45 v(xdut.n3a)=0.45 v(xdut.n3b)=0.45
++ v(xdut.xlsb.div)=0.47 v(xdut.xmsb.xt0.xcell.n3)=0.45 v(xdut.n3a)=0.45 v(xdut.n3b)=0.45
 + v(xdut.xbias.vgp)=0.65 v(xdut.xbias.vpc)=0.86 v(xdut.xbias.px)=1.48
 + v(xdut.xbias.pbn)=1.48 v(xdut.xbias.nbn)=0.47 v(xdut.xlsb.y3)=0.87
 

@@ -105,7 +105,7 @@ rhxl xdut.xl sxl 1e15
 
 * Cell 0's M0 moved by a current into its node 3, so that it calibrates to
 * one end of the trim range while X rests at the other cells' H
-ioffset 0 xdut.xc0.n3 {offset*i0}
+ioffset 0 xdut.xmsb.xt0.xcell.n3 {offset*i0}
 
 .ic v(xdut.h0)={hstart} v(xdut.h1)={hstart} v(xdut.h2)={hstart} v(xdut.h3)={hstart}
 + v(xdut.h4)={hstart} v(xdut.h5)={hstart} v(xdut.h6)={hstart} v(xdut.h7)={hstart}
@@ -116,7 +116,7 @@ ioffset 0 xdut.xc0.n3 {offset*i0}
 * starting guesses for the operating points
 .nodeset v(xdut.vref)=0.47 v(xdut.vbn)=0.80 v(xdut.vcas)=1.35 v(xdut.vg2)=1.21
 + v(xdut.ical)=0.47 v(xdut.icall)=0.47
-+ v(xdut.xlsb.div)=0.47 v(xdut.xc0.n3)=0.45 v(xdut.n3a)=0.45 v(xdut.n3b)=0.45
++ v(xdut.xlsb.div)=0.47 v(xdut.xmsb.xt0.xcell.n3)=0.45 v(xdut.n3a)=0.45 v(xdut.n3b)=0.45
 + v(xdut.xbias.vgp)=0.65 v(xdut.xbias.vpc)=0.86 v(xdut.xbias.px)=1.48
 + v(xdut.xbias.pbn)=1.48 v(xdut.xbias.nbn)=0.47 v(xdut.xlsb.y3)=0.87
 

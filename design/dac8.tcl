@@ -29,10 +29,12 @@ if {[catch {
     suwik::holdcap decap -w $::params::decap_w -l $::params::decap_l
     write_gds decap
 
-    # load the MSB unit cell
-    puts "dac8: leaf unitcell_msb"
-    suwik::leaf load unitcell_msb
-    write_gds unitcell_msb
+    # load the MSB unit cell and its dummy
+    foreach cell {unitcell_msb unitcell_msb_dummy} {
+        puts "dac8: leaf $cell"
+        suwik::leaf load $cell
+        write_gds $cell
+    }
 
     # load the MSB tiles, active and dummy
     foreach tile {tile_msb tile_msb_dummy} {

@@ -3,7 +3,12 @@
 # Coordinates are in um on the 5 nm grid, origin at the lower left corner of the
 # tile. The unit cell sits above a strip of output jogs and below its hold
 # capacitor, and every shared net crosses the tile from edge to edge, so that
-# tiles join by abutment.
+# tiles join by abutment. The dummy tile holds the dummy cell, which keeps only
+# the matched devices of the unit cell, in place and tied to VSS.
+# Rerun from the project's root after make has built the hold capacitor and after
+# leaf/unitcell_msb_draw.tcl, and commit both .mag files:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+#     leaf/tile_msb_draw.tcl </dev/null
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -67,10 +72,11 @@ proc up {y} {
     expr {$y + $::cell_y}
 }
 
-# Load the unit cell and the hold capacitor, which the build has written
+# Load both unit cells and the hold capacitor, which the build has written
 drc off
 addpath $root/build/mag
 load $here/unitcell_msb -silent
+load $here/unitcell_msb_dummy -silent
 load holdcap -silent
 
 # Place the shared lines, tile x for the metal3 tracks and unit-cell y for
@@ -79,10 +85,10 @@ load holdcap -silent
 set tracks {ICAL {0.40 1.40} OUTP {1.80 2.10} OUTN {2.50 2.80}}
 set rails {X 0.90 VBN 2.00 SAMPLE 3.30 VCAS 4.20}
 
-# Draw what both tiles share
-proc draw_common {} {
+# Draw what both tiles share around their unit cell
+proc draw_common {cell} {
     global width height cap_x cap_y tracks rails
-    place unitcell_msb cell0 0 $::cell_y
+    place $cell cell0 0 $::cell_y
     place holdcap ch0 $cap_x $cap_y
 
     # draw the rails over the unit cell's own and on to the tile edge
@@ -137,7 +143,7 @@ proc draw_active {} {
     global width height cap_x
     cellname create tile_msb
     load tile_msb -silent
-    draw_common
+    draw_common unitcell_msb
 
     # join ICAL to its track with two vias on the cell's pin
     rect metal2 0.56 [up 0.115] 0.93 [up 0.935]
@@ -181,30 +187,12 @@ proc draw_active {} {
     pin VSS 12 metal3 $cap_x 0 [expr {$cap_x + 2.0}] $height inout ground
 }
 
-# Draw a dummy tile: every signal pin of the unit cell tied to VSS
+# Draw a dummy tile, whose cell ties every device to VSS itself
 proc draw_dummy {} {
     global width height
     cellname create tile_msb_dummy
     load tile_msb_dummy -silent
-    draw_common
-
-    # tie the bottom pins to the VSS rail under them
-    foreach x {0.745 5.455 6.93 8.405 13.82} {
-        via1_at $x [up 0.24]
-    }
-
-    # tie D, CAL and SAMPLE to the VSS strap at the left edge
-    rect metal2 0.00 [up 6.825] 0.30 [up 7.95]
-    rect metal1 0.00 [up 5.55] 0.30 [up 7.95]
-    via1_at 0.16 [up 7.35]
-
-    # tie H to the VSS strap at the right edge
-    rect metal2 18.395 [up 3.84] 19.16 [up 4.16]
-    via1_at 19.00 [up 4.00]
-    rect metal1 18.78 [up 3.84] 19.16 [up 4.16]
-
-    # tie X to the VSS strap beside it
-    rect metal1 18.98 [up 5.55] 19.30 [up 6.525]
+    draw_common unitcell_msb_dummy
 
     # label ports in subcircuit order
     label_shared 1 {SAMPLE VBN VCAS X ICAL OUTP OUTN}

@@ -3,10 +3,11 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: all tools test tcltest handtest pytest crosstest hand order crosscheck signoff clean
+.PHONY: all tools test tcltest handtest pytest crosstest itertest hand order crosscheck iterations signoff clean
 
 GDS := build/gds/holdcap.gds build/gds/decap.gds build/gds/unitcell_msb.gds \
-  build/gds/tile_msb.gds build/gds/tile_msb_dummy.gds build/gds/msb.gds
+  build/gds/unitcell_msb_dummy.gds build/gds/tile_msb.gds build/gds/tile_msb_dummy.gds \
+  build/gds/msb.gds
 
 all: tools $(GDS)
 
@@ -23,8 +24,18 @@ $(GDS) &: design/dac8.tcl design/params.tcl $(wildcard tcl/suwik/*.tcl) $(wildca
 	$(MAGIC) design/dac8.tcl </dev/null
 	@for file in $(GDS); do test -s $$file || { echo "missing $$file"; exit 1; }; done
 
-# tests, then the whole sign-off on what was just built
-test: all tcltest handtest pytest crosstest hand order crosscheck signoff
+# tests, then the whole sign-off on what was just built, then the checks
+# that read the sign-off's own runs
+#
+# Each of the last three steps runs even when one before it fails, so that
+# the sign-off's verdict and open items are always printed and every check
+# reads the runs of this sign-off.
+test: all tcltest handtest pytest crosstest itertest hand order
+	@status=0; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory iterations || status=1; \
+	$(MAKE) --no-print-directory crosscheck || status=1; \
+	exit $$status
 
 tcltest:
 	tests/run_tcltest.sh
@@ -38,6 +49,9 @@ pytest:
 crosstest:
 	tclsh tests/crosscheck.test
 
+itertest:
+	tclsh tests/iter_check.test
+
 hand:
 	tclsh hand/hand.tcl
 
@@ -46,21 +60,28 @@ order: all
 	python3 scripts/order_check.py build/gds/msb.gds --cell msb --rows 4 --cols 4 \
 	  --hand hand/report.txt
 
+# Newton iterations of every matched run of the last sign-off
+SPEC := spec
+iterations:
+	tclsh scripts/iter_check.tcl -pending signoff/pending -runs $(SPEC)/matched
+
 # calcycle against matched at tt with no mismatch, and droop against the hand
-# figures; the droop run goes beside the other two, one ngspice run each
+# figures, on the calcycle and droop runs of the last sign-off
+#
+# The sign-off runs matched only with mismatch, so the run at tt without
+# it is made here.
 CROSS := build/crosscheck
 crosscheck: all
-	@rm -rf $(CROSS) && mkdir -p $(CROSS)
+	@rm -rf $(CROSS)
 	@status=0; \
-	signoff sim signoff/dac8.toml droop --schematic --corner ff --at temp=125 \
-	  --out $(CROSS)/droop >$(CROSS)/droop.txt 2>&1 & droop=$$!; \
-	signoff sim signoff/dac8.toml calcycle matched --schematic --corner tt --samples 0 \
-	  --out $(CROSS)/tt -j 1 >$(CROSS)/tt.txt 2>&1 || status=1; \
-	wait $$droop || status=1; \
-	cat $(CROSS)/tt.txt $(CROSS)/droop.txt; \
-	tclsh scripts/crosscheck.tcl calcycle $(CROSS)/tt/spec/calcycle/tt/run.log \
-	  $(CROSS)/tt/spec/matched/tt/run.log || status=1; \
-	tclsh scripts/crosscheck.tcl droop $(CROSS)/droop/spec/droop/ff_temp_125.0/run.log \
+	if signoff sim signoff/dac8.toml matched --schematic --corner tt --samples 0 \
+	    --out $(CROSS) -j 1; then \
+	  tclsh scripts/crosscheck.tcl calcycle $(SPEC)/calcycle/tt/run.log \
+	    $(CROSS)/spec/matched/tt/run.log || status=1; \
+	else \
+	  echo "FAIL  crosscheck calcycle: the matched run at tt failed, see $(CROSS)"; status=1; \
+	fi; \
+	tclsh scripts/crosscheck.tcl droop $(SPEC)/droop/ff_temp_125.0/run.log \
 	  hand/report.txt || status=1; \
 	exit $$status
 

@@ -30,6 +30,16 @@ proc ::crosscheck::slurp {path} {
     return $text
 }
 
+# read a run's log, or fail when ngspice reported an error in it, because
+# signoff voids such a run but its log may still hold figures
+proc ::crosscheck::run_log {path} {
+    set text [slurp $path]
+    if {[regexp -line -- {^Error\M.*$} $text line]} {
+        error "$path: the run reported an error: [string trim $line]"
+    }
+    return $text
+}
+
 # take a finite number, or fail naming where it came from
 proc ::crosscheck::number {text where} {
     if {![string is double -strict $text] || [string match -nocase *nan* $text]
@@ -58,13 +68,13 @@ proc ::crosscheck::calcycle {calcycle_log matched_log} {
     variable cell_name
     variable cell_limit
     variable step_limit
-    set text [slurp $calcycle_log]
+    set text [run_log $calcycle_log]
     lassign [only $text "^current_${cell_name}_ua = (\\S+)\\s*$" "current_${cell_name}_ua" $calcycle_log] value
     set cycled [expr {[number $value $calcycle_log] * 1e-6}]
     lassign [only $text {^edge_step_lsb = (\S+)\s*$} edge_step_lsb $calcycle_log] value
     set step [number $value $calcycle_log]
 
-    set text [slurp $matched_log]
+    set text [run_log $matched_log]
     lassign [only $text {^matched i0 (\S+)\s*$} "matched i0 record" $matched_log] value
     set unit [number $value $matched_log]
     if {$unit <= 0} {
@@ -87,7 +97,7 @@ proc ::crosscheck::calcycle {calcycle_log matched_log} {
 proc ::crosscheck::droop {droop_log hand_report} {
     variable ratio_low
     variable ratio_high
-    set bench [slurp $droop_log]
+    set bench [run_log $droop_log]
     set hand [slurp $hand_report]
     set passed 1
     foreach end {top bottom} name {droop_high_pct droop_low_pct} {

@@ -52,6 +52,10 @@ test calcycle-2.1 {a missing log fails} -body {
     check calcycle no_such_file.out crosscheck_matched_good.out
 } -result {error *missing file*} -match glob
 
+test calcycle-3.1 {a calcycle log with an ngspice error fails} -body {
+    check calcycle crosscheck_calcycle_error.out crosscheck_matched_good.out
+} -result {error *the run reported an error: Error: RHS*} -match glob
+
 test calcycle-2.2 {a log without the cell's current fails} -body {
     check calcycle crosscheck_calcycle_missing.out crosscheck_matched_good.out
 } -result {error *no current_spare_ua*} -match glob
@@ -118,6 +122,10 @@ test droop-2.1 {a bench log without one end fails} -body {
     check droop crosscheck_droop_missing.out crosscheck_hand_good.txt
 } -result {error *no droop_low_pct*} -match glob -output {*}
 
+test droop-3.1 {a droop log with an ngspice error fails} -body {
+    check droop crosscheck_droop_error.out crosscheck_hand_good.txt
+} -result {error *the run reported an error: Error: no such vector*} -match glob
+
 test droop-2.2 {a hand report without one end fails} -body {
     check droop crosscheck_droop_good.out crosscheck_hand_missing.txt
 } -result {error *no droop_end bottom Ch line*} -match glob -output {*}
@@ -143,6 +151,26 @@ test main-1.1 {a wrong kind is refused} -body {
 test main-1.2 {a failed read exits 1 with a FAIL line} -body {
     ::crosscheck::main [list calcycle [file join $cases no_such_file.out] [file join $cases crosscheck_matched_good.out]]
 } -result 1 -output {*FAIL  crosscheck calcycle: missing file*} -match glob
+
+test main-1.3 {a missing calcycle run folder exits 1 naming its log} -body {
+    ::crosscheck::main [list calcycle [file join $cases no_such_run tt run.log] [file join $cases crosscheck_matched_good.out]]
+} -result 1 -output "*FAIL  crosscheck calcycle: missing file [file join $cases no_such_run tt run.log]\n" -match glob
+
+test main-1.4 {a missing matched log exits 1 naming it} -body {
+    ::crosscheck::main [list calcycle [file join $cases crosscheck_calcycle_good.out] [file join $cases no_such_run tt run.log]]
+} -result 1 -output "*FAIL  crosscheck calcycle: missing file [file join $cases no_such_run tt run.log]\n" -match glob
+
+test main-1.5 {a missing droop run folder exits 1 naming its log} -body {
+    ::crosscheck::main [list droop [file join $cases no_such_run ff_temp_125.0 run.log] [file join $cases crosscheck_hand_good.txt]]
+} -result 1 -output "*FAIL  crosscheck droop: missing file [file join $cases no_such_run ff_temp_125.0 run.log]\n" -match glob
+
+test main-1.6 {a droop log that is a folder exits 1} -body {
+    ::crosscheck::main [list droop $cases [file join $cases crosscheck_hand_good.txt]]
+} -result 1 -output "*FAIL  crosscheck droop: missing file $cases\n" -match glob
+
+test main-1.7 {good logs exit 0} -body {
+    ::crosscheck::main [list droop [file join $cases crosscheck_droop_good.out] [file join $cases crosscheck_hand_good.txt]]
+} -result 0 -output {*PASS*top*PASS*bottom*} -match glob
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -14,11 +14,12 @@ xdut vdd vss iref d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 + cal15 cal14 cal13 cal12 cal11 cal10 cal9 cal8 cal7 cal6 cal5 cal4 cal3 cal2 cal1 cal0
 + sample b3 b2 b1 b0 lph outp outn dac8
 
-* Bench state, one value a step. Closed loops: cell k at step k with source B,
-* the spare and source A at 16. Slot edges: 100. Operating points 0 to 28 at
-* steps 200 to 228 calibrated, and at 230 to 258 with calibration off.
+* Bench state. Closed loops: cell k at step k, source B beside cells 0 to 14
+* and source A beside the spare. Slot edges: step 100. Operating points:
+* step 200, one point a second of a quasi-static transient, so that each
+* point starts from the one before it.
 vstep step 0 0
-bpoint point 0 v = v(step) > 229.5 ? v(step)-230 : v(step)-200
+bpoint point 0 v = v(step) > 199.5 ? min(floor(time), 55) : -1
 
 * slot edges: SAMPLE falls, CAL falls and LPH rises 5 ns later, SAMPLE rises 5 ns
 * after that; then the same for source A with LPH falling
@@ -42,48 +43,60 @@ bcal11 cal11 0 v = abs(v(step)-100) < 0.5 ? v(caledge) : v(vdd)*(abs(v(step)-11)
 bcal12 cal12 0 v = abs(v(step)-100) < 0.5 ? v(caledge) : v(vdd)*(abs(v(step)-12) < 0.5)
 bcal13 cal13 0 v = abs(v(step)-100) < 0.5 ? v(caledge) : v(vdd)*(abs(v(step)-13) < 0.5)
 bcal14 cal14 0 v = abs(v(step)-100) < 0.5 ? v(caledge) : v(vdd)*(abs(v(step)-14) < 0.5)
-bcal15 cal15 0 v = abs(v(step)-100) < 0.5 ? v(caledge) : v(vdd)*(abs(v(step)-15) < 0.5 || abs(v(step)-16) < 0.5)
-bsample sample 0 v = abs(v(step)-100) < 0.5 ? v(sampleedge) : v(vdd)*(v(step) < 16.5)
-blph lph 0 v = abs(v(step)-100) < 0.5 ? v(lphedge) : v(step) < 99 ? v(vdd)*(v(step) > 15.5) :
-+ v(vdd)*(v(step) > 199.5 && v(point) > 22.5)
+bcal15 cal15 0 v = abs(v(step)-100) < 0.5 ? v(caledge) : v(vdd)*(abs(v(step)-15) < 0.5)
+bsample sample 0 v = abs(v(step)-100) < 0.5 ? v(sampleedge) : v(vdd)*(v(step) < 15.5)
+blph lph 0 v = abs(v(step)-100) < 0.5 ? v(lphedge) : v(step) < 99 ? v(vdd)*(v(step) > 14.5) :
++ v(vdd)*(v(point) > 39.5 && v(point) < 50.5)
 
-* data: cells in thermometer order from point 2, bits with A feeding from
-* point 18, B feeding from 23 and the bits off again from 25, one input a point
-bd0 d0 0 v = v(vdd)*(v(step) > 199.5 && v(point) > 1.5)
-bd1 d1 0 v = v(vdd)*(v(step) > 199.5 && v(point) > 2.5)
-bd2 d2 0 v = v(vdd)*(v(step) > 199.5 && v(point) > 3.5)
-bd3 d3 0 v = v(vdd)*(v(step) > 199.5 && v(point) > 4.5)
-bd4 d4 0 v = v(vdd)*(v(step) > 199.5 && v(point) > 5.5)
-bd5 d5 0 v = v(vdd)*(v(step) > 199.5 && v(point) > 6.5)
-bd6 d6 0 v = v(vdd)*(v(step) > 199.5 && v(point) > 7.5)
-bd7 d7 0 v = v(vdd)*(v(step) > 199.5 && v(point) > 8.5)
-bd8 d8 0 v = v(vdd)*(v(step) > 199.5 && v(point) > 9.5)
-bd9 d9 0 v = v(vdd)*(v(step) > 199.5 && v(point) > 10.5)
-bd10 d10 0 v = v(vdd)*(v(step) > 199.5 && v(point) > 11.5)
-bd11 d11 0 v = v(vdd)*(v(step) > 199.5 && v(point) > 12.5)
-bd12 d12 0 v = v(vdd)*(v(step) > 199.5 && v(point) > 13.5)
-bd13 d13 0 v = v(vdd)*(v(step) > 199.5 && v(point) > 14.5)
-bd14 d14 0 v = v(vdd)*(v(step) > 199.5 && v(point) > 15.5)
-bd15 d15 0 v = v(vdd)*(v(step) > 199.5 && v(point) > 16.5)
-bb0 b0 0 v = v(vdd)*(v(step) > 199.5 && v(point) > 17.5 && v(point) < 27.5)
-bb1 b1 0 v = v(vdd)*(v(step) > 199.5 && v(point) > 18.5 && v(point) < 26.5)
-bb2 b2 0 v = v(vdd)*(v(step) > 199.5 && v(point) > 19.5 && v(point) < 25.5)
-bb3 b3 0 v = v(vdd)*(v(step) > 199.5 && v(point) > 20.5 && v(point) < 24.5)
+* Operating points. From all on at point 0, the A bits go off at 2 to 5, then
+* each cell from 15 down to 0 first takes the mean held voltage and then goes
+* off, at 6 and 7 for cell 15 to 36 and 37 for cell 0. At 38 every cell is back
+* at its held voltage, B takes over at 40, its bits come on at 41 to 44, take
+* the mean at 46 and go off at 47 to 50, and A comes back at the mean at 51
+* with its bits on at 52 to 55.
+bd0 d0 0 v = v(vdd)*(v(step) > 199.5 && v(point) < 36.5)
+bd1 d1 0 v = v(vdd)*(v(step) > 199.5 && v(point) < 34.5)
+bd2 d2 0 v = v(vdd)*(v(step) > 199.5 && v(point) < 32.5)
+bd3 d3 0 v = v(vdd)*(v(step) > 199.5 && v(point) < 30.5)
+bd4 d4 0 v = v(vdd)*(v(step) > 199.5 && v(point) < 28.5)
+bd5 d5 0 v = v(vdd)*(v(step) > 199.5 && v(point) < 26.5)
+bd6 d6 0 v = v(vdd)*(v(step) > 199.5 && v(point) < 24.5)
+bd7 d7 0 v = v(vdd)*(v(step) > 199.5 && v(point) < 22.5)
+bd8 d8 0 v = v(vdd)*(v(step) > 199.5 && v(point) < 20.5)
+bd9 d9 0 v = v(vdd)*(v(step) > 199.5 && v(point) < 18.5)
+bd10 d10 0 v = v(vdd)*(v(step) > 199.5 && v(point) < 16.5)
+bd11 d11 0 v = v(vdd)*(v(step) > 199.5 && v(point) < 14.5)
+bd12 d12 0 v = v(vdd)*(v(step) > 199.5 && v(point) < 12.5)
+bd13 d13 0 v = v(vdd)*(v(step) > 199.5 && v(point) < 10.5)
+bd14 d14 0 v = v(vdd)*(v(step) > 199.5 && v(point) < 8.5)
+bd15 d15 0 v = v(vdd)*(v(step) > 199.5 && v(point) < 6.5)
+bb0 b0 0 v = v(vdd)*(v(step) > 199.5 && (v(point) < 4.5 || (v(point) > 40.5 && v(point) < 49.5) ||
++ v(point) > 51.5))
+bb1 b1 0 v = v(vdd)*(v(step) > 199.5 && (v(point) < 3.5 || (v(point) > 41.5 && v(point) < 48.5) ||
++ v(point) > 52.5))
+bb2 b2 0 v = v(vdd)*(v(step) > 199.5 && (v(point) < 2.5 || (v(point) > 42.5 && v(point) < 47.5) ||
++ v(point) > 53.5))
+bb3 b3 0 v = v(vdd)*(v(step) > 199.5 && (v(point) < 1.5 || (v(point) > 43.5 && v(point) < 46.5) ||
++ v(point) > 54.5))
 
-* outputs held at VDD, OUTN at the full-scale level at point 1, OUTP at 22
-* and 23. The force resistors open for the operating point that finds that
-* level. They are 1 mOhm, because the loads take a share of each current step
-* equal to the force resistance over the load's 1 kOhm.
-vlow low 0 {vdd}
-bforcep forcep 0 v = v(step) > 199.5 && abs(v(point)-22.5) < 1 ? v(low) : v(vdd)
-bforcen forcen 0 v = v(step) > 199.5 && abs(v(point)-1) < 0.5 ? v(low) : v(vdd)
+* Outputs held at VDD through 1 mOhm, because the loads take a share of each
+* current step equal to the force resistance over the load's 1 kOhm. At point
+* 0 the force on OUTP follows OUTP itself, so no current flows and OUTP settles
+* at the full-scale level, which a 1 uF bench capacitor keeps for OUTN at
+* point 39 and OUTP at 45.
+blevel 0 level i = v(step) > 199.5 && v(point) < 0.5 ? v(outp)-v(level) : 0
+clevel level 0 1u
+rlevel level 0 1T
+bforcep forcep 0 v = v(step) > 199.5 && v(point) < 0.5 ? v(outp) :
++ v(step) > 199.5 && abs(v(point)-45) < 0.5 ? v(level) : v(vdd)
+bforcen forcen 0 v = v(step) > 199.5 && abs(v(point)-39) < 0.5 ? v(level) : v(vdd)
 routp forcep senseop 1m
 routn forcen senseon 1m
 vmp senseop outp 0
 vmn senseon outn 0
 
 * held voltages through 1 Ohm, released while the source calibrates or takes
-* its slot edge; with calibration off every one is held at the mean
+* its slot edge, and moved to the mean in the operating points as above
 vhold0 hold0 0 0.8
 vhold1 hold1 0 0.8
 vhold2 hold2 0 0.8
@@ -104,41 +117,41 @@ vholda holda 0 0.8
 vholdb holdb 0 0.8
 vholdmean holdmean 0 0.8
 bh0 xdut.h0 0 i = abs(v(step)-0) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
-+ v(xdut.h0) - (v(step) > 229.5 ? v(holdmean) : v(hold0))
++ v(xdut.h0) - (v(point) > 35.5 && v(point) < 37.5 ? v(holdmean) : v(hold0))
 bh1 xdut.h1 0 i = abs(v(step)-1) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
-+ v(xdut.h1) - (v(step) > 229.5 ? v(holdmean) : v(hold1))
++ v(xdut.h1) - (v(point) > 33.5 && v(point) < 37.5 ? v(holdmean) : v(hold1))
 bh2 xdut.h2 0 i = abs(v(step)-2) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
-+ v(xdut.h2) - (v(step) > 229.5 ? v(holdmean) : v(hold2))
++ v(xdut.h2) - (v(point) > 31.5 && v(point) < 37.5 ? v(holdmean) : v(hold2))
 bh3 xdut.h3 0 i = abs(v(step)-3) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
-+ v(xdut.h3) - (v(step) > 229.5 ? v(holdmean) : v(hold3))
++ v(xdut.h3) - (v(point) > 29.5 && v(point) < 37.5 ? v(holdmean) : v(hold3))
 bh4 xdut.h4 0 i = abs(v(step)-4) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
-+ v(xdut.h4) - (v(step) > 229.5 ? v(holdmean) : v(hold4))
++ v(xdut.h4) - (v(point) > 27.5 && v(point) < 37.5 ? v(holdmean) : v(hold4))
 bh5 xdut.h5 0 i = abs(v(step)-5) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
-+ v(xdut.h5) - (v(step) > 229.5 ? v(holdmean) : v(hold5))
++ v(xdut.h5) - (v(point) > 25.5 && v(point) < 37.5 ? v(holdmean) : v(hold5))
 bh6 xdut.h6 0 i = abs(v(step)-6) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
-+ v(xdut.h6) - (v(step) > 229.5 ? v(holdmean) : v(hold6))
++ v(xdut.h6) - (v(point) > 23.5 && v(point) < 37.5 ? v(holdmean) : v(hold6))
 bh7 xdut.h7 0 i = abs(v(step)-7) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
-+ v(xdut.h7) - (v(step) > 229.5 ? v(holdmean) : v(hold7))
++ v(xdut.h7) - (v(point) > 21.5 && v(point) < 37.5 ? v(holdmean) : v(hold7))
 bh8 xdut.h8 0 i = abs(v(step)-8) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
-+ v(xdut.h8) - (v(step) > 229.5 ? v(holdmean) : v(hold8))
++ v(xdut.h8) - (v(point) > 19.5 && v(point) < 37.5 ? v(holdmean) : v(hold8))
 bh9 xdut.h9 0 i = abs(v(step)-9) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
-+ v(xdut.h9) - (v(step) > 229.5 ? v(holdmean) : v(hold9))
++ v(xdut.h9) - (v(point) > 17.5 && v(point) < 37.5 ? v(holdmean) : v(hold9))
 bh10 xdut.h10 0 i = abs(v(step)-10) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
-+ v(xdut.h10) - (v(step) > 229.5 ? v(holdmean) : v(hold10))
++ v(xdut.h10) - (v(point) > 15.5 && v(point) < 37.5 ? v(holdmean) : v(hold10))
 bh11 xdut.h11 0 i = abs(v(step)-11) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
-+ v(xdut.h11) - (v(step) > 229.5 ? v(holdmean) : v(hold11))
++ v(xdut.h11) - (v(point) > 13.5 && v(point) < 37.5 ? v(holdmean) : v(hold11))
 bh12 xdut.h12 0 i = abs(v(step)-12) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
-+ v(xdut.h12) - (v(step) > 229.5 ? v(holdmean) : v(hold12))
++ v(xdut.h12) - (v(point) > 11.5 && v(point) < 37.5 ? v(holdmean) : v(hold12))
 bh13 xdut.h13 0 i = abs(v(step)-13) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
-+ v(xdut.h13) - (v(step) > 229.5 ? v(holdmean) : v(hold13))
++ v(xdut.h13) - (v(point) > 9.5 && v(point) < 37.5 ? v(holdmean) : v(hold13))
 bh14 xdut.h14 0 i = abs(v(step)-14) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
-+ v(xdut.h14) - (v(step) > 229.5 ? v(holdmean) : v(hold14))
++ v(xdut.h14) - (v(point) > 7.5 && v(point) < 37.5 ? v(holdmean) : v(hold14))
 bh15 xdut.h15 0 i = abs(v(step)-15) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
-+ v(xdut.h15) - (v(step) > 229.5 ? v(holdmean) : v(hold15))
-bha xdut.ha 0 i = abs(v(step)-16) < 0.5 || (abs(v(step)-100) < 0.5 && time > 12n) ? 0 :
-+ v(xdut.ha) - (v(step) > 229.5 ? v(holdmean) : v(holda))
-bhb xdut.hb 0 i = v(step) < 15.5 || abs(v(step)-100) < 0.5 ? 0 :
-+ v(xdut.hb) - (v(step) > 229.5 ? v(holdmean) : v(holdb))
++ v(xdut.h15) - (v(point) > 5.5 && v(point) < 37.5 ? v(holdmean) : v(hold15))
+bha xdut.ha 0 i = abs(v(step)-15) < 0.5 || (abs(v(step)-100) < 0.5 && time > 12n) ? 0 :
++ v(xdut.ha) - (v(point) > 50.5 ? v(holdmean) : v(holda))
+bhb xdut.hb 0 i = v(step) < 14.5 || abs(v(step)-100) < 0.5 ? 0 :
++ v(xdut.hb) - (v(point) > 45.5 ? v(holdmean) : v(holdb))
 
 * X, XL, ICAL and ICALL held for the slot edges and the operating points,
 * XL at the held voltage of the LSB source that takes its edge
@@ -153,9 +166,9 @@ bhicall xdut.icall 0 i = v(step) > 99.5 ? v(xdut.icall)-v(holdicall) : 0
 * starting guesses for the operating points
 .nodeset v(xdut.vref)=0.47 v(xdut.vbn)=0.80 v(xdut.vcas)=1.35 v(xdut.vg2)=1.21
 + v(xdut.x)=0.83 v(xdut.ical)=0.47 v(xdut.xl)=0.83 v(xdut.icall)=0.47
-+ v(xdut.xlsb.div)=0.47 v(xdut.xc0.n3)=0.45 v(xdut.n3a)=0.45 v(xdut.n3b)=0.45
++ v(xdut.xlsb.div)=0.47 v(xdut.xmsb.xt0.xcell.n3)=0.45 v(xdut.n3a)=0.45 v(xdut.n3b)=0.45
 + v(xdut.xbias.vgp)=0.65 v(xdut.xbias.vpc)=0.86 v(xdut.xbias.px)=1.48
-+ v(xdut.xbias.p6)=1.50 v(xdut.xbias.pbn)=1.48 v(xdut.xbias.nbn)=0.47 v(xdut.xlsb.y3)=0.87
++ v(xdut.xbias.pbn)=1.48 v(xdut.xbias.nbn)=0.47 v(xdut.xlsb.y3)=0.87
 
 .control
 set msb = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
@@ -164,13 +177,13 @@ let hcal = vector(18)
 let icalcal = vector(16)
 let icallcal = 0
 
-* closed loops, one operating point each: cell k with B beside it, then the
-* spare with A
+* closed loops, one operating point each: cell k with B beside it, the spare
+* with A
 foreach k $msb
   alter vstep dc = $k
   op
   let hcal[$k] = v(xdut.h$k)
-  let node = v(xdut.xc{$k}.n3)
+  let node = v(xdut.xmsb.xt{$k}.xcell.n3)
   echo "matched v3 msb$k cal $&node"
   let icalcal[$k] = v(xdut.ical)
   if $k = 0
@@ -179,12 +192,14 @@ foreach k $msb
     let node = v(xdut.n3b)
     echo "matched v3 lsbB cal $&node"
   end
+  if $k = 15
+    let hcal[16] = v(xdut.ha)
+    let node = v(xdut.n3a)
+    echo "matched v3 lsbA cal $&node"
+  end
 end
-alter vstep dc = 16
-op
-let hcal[16] = v(xdut.ha)
-let node = v(xdut.n3a)
-echo "matched v3 lsbA cal $&node"
+echo "matched count closedloops"
+rusage totiter
 
 * hold X at the cells' mean, ICAL and ICALL where calibration left them
 let xhold = mean(hcal[0,15])
@@ -201,10 +216,11 @@ alter vholda dc = $&held
 let held = hcal[17]
 alter vholdb dc = $&held
 
-* slot edges: each held voltage keeps its own injection
+* Slot edges: each held voltage keeps its own injection. The looser reltol
+* moves the injections by under 1 uV against 1e-3.
 alter vstep dc = 100
-option reltol=1e-3
-tran 1n 40n
+option reltol=5e-3
+tran 1n 40n 0 5n
 option reltol=1e-5
 foreach k $msb
   meas tran before find v(xdut.h$k) at=0
@@ -220,16 +236,8 @@ meas tran before find v(xdut.ha) at=24n
 meas tran after find v(xdut.ha) at=40n
 let held = hcal[16] + after - before
 alter vholda dc = $&held
-
-* full-scale output level with the outputs free
-alter vstep dc = 222
-alter routp r = 1e12
-alter routn r = 1e12
-op
-let level = v(outp)
-alter vlow dc = $&level
-alter routp r = 1m
-alter routn r = 1m
+echo "matched count slotedge"
+rusage totiter
 
 * calibration off holds every M1 gate at the mean held voltage
 let sum = 0
@@ -239,46 +247,82 @@ end
 let mean = sum / 16
 alter vholdmean dc = $&mean
 
-* operating points, calibrated from step 200 and calibration off from 230;
-* cell 0 steps from point 0, because point 1 moves only OUTN
-dc vstep 200 258 1
-let sunk = i(vmp)
-foreach base 0 30
-  set state = cal
-  if $base > 0
-    set state = uncal
+* Operating points, one a second with steps of a second, so that each point
+* is a warm start from the one before; capacitor currents stay under 1e-13 A.
+* The slot-edge sources are flattened so that they set no breakpoints.
+alter @vcaledge[pwl] = [ 0 0 1000 0 ]
+alter @vsampleedge[pwl] = [ 0 0 1000 0 ]
+alter @vlphedge[pwl] = [ 0 0 1000 0 ]
+alter vstep dc = 200
+option trtol=1e6 itl4=100
+tran 1 56 0 1
+
+* take the last time point of every operating point
+let moment = time
+let last = vector(56)
+let index = 0
+while index < length(moment)
+  let slot = floor(moment[index])
+  if slot > 55
+    let slot = 55
   end
-  let current = sunk[$base + 2] - sunk[$base]
-  echo "matched msb $state 0 $&current"
-  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let current = sunk[$base + $k + 2] - sunk[$base + $k + 1]
-    echo "matched msb $state $k $&current"
-  end
-  foreach b 0 1 2 3
-    let current = sunk[$base + 18 + $b] - sunk[$base + 17 + $b]
-    echo "matched bit $state A $b $&current"
-    let current = sunk[$base + 27 - $b] - sunk[$base + 28 - $b]
-    echo "matched bit $state B $b $&current"
-  end
+  let last[slot] = index
+  let index = index + 1
+end
+let sunk = vector(56)
+let allsunk = i(vmp)
+let slot = 0
+while slot < 56
+  let sunk[slot] = allsunk[last[slot]]
+  let slot = slot + 1
 end
 
-* node 3 in operation: to OUTN, and to OUTP, each at VDD and at full scale
+* cell k takes the mean at 36-2k and goes off at 37-2k
 foreach k $msb
-  let node = v(xdut.xc{$k}.n3)
-  foreach point 0 1 17 22
-    let value = node[$point]
+  let on = sunk[35 - 2 * $k]
+  let atmean = sunk[36 - 2 * $k]
+  let off = sunk[37 - 2 * $k]
+  let current = on - off
+  echo "matched msb cal $k $&current"
+  let current = atmean - off
+  echo "matched msb uncal $k $&current"
+end
+
+* A bits go off at 5-b and come back at 52+b, B bits come on at 41+b and go
+* off at 50-b
+foreach b 0 1 2 3
+  let current = sunk[4 - $b] - sunk[5 - $b]
+  echo "matched bit cal A $b $&current"
+  let current = sunk[41 + $b] - sunk[40 + $b]
+  echo "matched bit cal B $b $&current"
+  let current = sunk[52 + $b] - sunk[51 + $b]
+  echo "matched bit uncal A $b $&current"
+  let current = sunk[49 - $b] - sunk[50 - $b]
+  echo "matched bit uncal B $b $&current"
+end
+
+* node 3 in operation: to OUTN at VDD and at full scale, to OUTP at VDD and at
+* full scale
+foreach k $msb
+  let node = v(xdut.xmsb.xt{$k}.xcell.n3)
+  foreach point 38 39 1 0
+    let value = node[last[$point]]
     echo "matched v3 msb$k op $&value"
   end
 end
 let node = v(xdut.n3a)
-foreach point 0 1 21 22
-  let value = node[$point]
+foreach point 38 39 1 0
+  let value = node[last[$point]]
   echo "matched v3 lsbA op $&value"
 end
 let node = v(xdut.n3b)
-foreach point 23 24 28
-  let value = node[$point]
+foreach point 45 44 40
+  let value = node[last[$point]]
   echo "matched v3 lsbB op $&value"
 end
+echo "matched count operating"
+rusage totiter
+echo "matched count total"
+rusage totiter
 .endc
 .end

@@ -12,7 +12,8 @@ LSB_SOURCES = ("A", "B")
 V3_SOURCES = tuple(f"msb{k}" for k in range(16)) + ("lsbA", "lsbB")
 OPERATION_COUNTS = {source: 4 for source in V3_SOURCES} | {"lsbB": 3}
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-FIELDS = {"i0": 3, "msb": 5, "bit": 6, "v3": 5}
+FIELDS = {"i0": 3, "msb": 5, "bit": 6, "v3": 5, "count": 3}
+COUNTS = ("closedloops", "slotedge", "operating", "total")
 SPARE = 15
 
 
@@ -71,6 +72,8 @@ def parse(lines, path):
         # Check the names, then the value
         if kind == "i0":
             store(("i0",), current(words[2], where), where)
+        elif kind == "count":
+            choice(words[2], COUNTS, "iteration count", where)
         elif kind == "msb":
             state = choice(words[2], STATES, "state", where)
             cell = choice(words[3], [str(k) for k in range(16)], "cell", where)

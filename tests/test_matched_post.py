@@ -45,6 +45,13 @@ v3_cal_msb0 = 4.300000e-01
 Circuit: matched bench, held values
 """.splitlines()
 
+COUNTS = """
+matched count operating
+Total iterations = 1941
+matched count total
+Total iterations = 1941
+""".splitlines()
+
 FOOTER = """
 Total analysis time (seconds) = 41.2
 ngspice-45 done
@@ -87,6 +94,7 @@ def render(values, name):
         calibrated, every = values["v3"][source]
         lines.append(f"matched v3 {source} cal {calibrated:.6f}")
         lines += [f"matched  v3 {source}  op {op:.7g}" for op in every]
+    lines += COUNTS
     lines += FOOTER
     return "\n".join(lines) + "\n"
 
@@ -174,6 +182,8 @@ def generated():
         "zero_bit": {"matched bit uncal A 0 2.000000e-06": ["matched bit uncal A 0 0.000000e+00"]},
         "zero_i0": {"matched i0 3.200000e-05": ["matched i0 0"]},
         "negative_msb": {"matched msb cal 9 3.2e-05": ["matched msb cal 9 -3.2e-05"]},
+        "unknown_count": {"matched count operating": ["matched count warmup"]},
+        "long_count": {"matched count total": ["matched count total 1941"]},
     }
     return {name: text if isinstance(text, str) else edited(name, text) for name, text in texts.items()}
 
@@ -466,6 +476,8 @@ def failure(*arguments, environment=None):
     ("zero_bit", "current 0.000000e+00 is not positive"),
     ("zero_i0", "current 0 is not positive"),
     ("negative_msb", "current -3.2e-05 is not positive"),
+    ("unknown_count", "unknown iteration count 'warmup'"),
+    ("long_count", "'matched count' takes 2 fields, found 3"),
 ])
 def test_bad_log(case, message):
     assert message in failure(CASES / f"matched_{case}.out")

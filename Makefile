@@ -3,7 +3,7 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: all tools test tcltest handtest pytest crosstest itertest hand order crosscheck iterations signoff clean
+.PHONY: all tools test tcltest handtest pytest crosstest itertest dummytest hand order dummies crosscheck iterations signoff clean
 
 GDS := build/gds/holdcap.gds build/gds/decap.gds build/gds/unitcell_msb.gds \
   build/gds/unitcell_msb_dummy.gds build/gds/tile_msb.gds build/gds/tile_msb_dummy.gds \
@@ -30,7 +30,7 @@ $(GDS) &: design/dac8.tcl design/params.tcl $(wildcard tcl/suwik/*.tcl) $(wildca
 # Each of the last three steps runs even when one before it fails, so that
 # the sign-off's verdict and open items are always printed and every check
 # reads the runs of this sign-off.
-test: all tcltest handtest pytest crosstest itertest hand order
+test: all tcltest handtest pytest crosstest itertest dummytest hand order dummies
 	@status=0; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory iterations || status=1; \
@@ -52,6 +52,9 @@ crosstest:
 itertest:
 	tclsh tests/iter_check.test
 
+dummytest: all
+	tclsh tests/dummy_check.test
+
 hand:
 	tclsh hand/hand.tcl
 
@@ -59,6 +62,11 @@ hand:
 order: all
 	python3 scripts/order_check.py build/gds/msb.gds --cell msb --rows 4 --cols 4 \
 	  --hand hand/report.txt
+
+# devices of the dummy leaf against its schematic, because the sign-off's LVS
+# drops a device whose terminals are all on one net
+dummies: all
+	tclsh scripts/dummy_check.tcl unitcell_msb_dummy
 
 # Newton iterations of every matched run of the last sign-off
 SPEC := spec

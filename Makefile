@@ -69,7 +69,7 @@ dummies: all
 	tclsh scripts/dummy_check.tcl unitcell_msb_dummy
 
 # Newton iterations of every matched run of the last sign-off
-SPEC := spec
+SPEC := build/signoff/dac8/spec
 iterations:
 	tclsh scripts/iter_check.tcl -pending signoff/pending -runs $(SPEC)/matched
 
@@ -89,7 +89,7 @@ crosscheck: all
 	else \
 	  echo "FAIL  crosscheck calcycle: the matched run at tt failed, see $(CROSS)"; status=1; \
 	fi; \
-	tclsh scripts/crosscheck.tcl droop $(SPEC)/droop/ff_temp_125.0/run.log \
+	tclsh scripts/crosscheck.tcl droop $(SPEC)/droop/ff_temp_125/run.log \
 	  hand/report.txt || status=1; \
 	exit $$status
 

@@ -359,5 +359,8 @@ echo "residual_pct = $&residual"
 echo "edge_area_lsb_ns = $&area"
 echo "edge_peak_lsb = $&peak"
 echo "edge_step_lsb = $&levelstep"
+
+* count the run's cost
+rusage totiter
 .endc
 .end

@@ -99,5 +99,8 @@ echo "error_nom_pct = $&error_nom"
 echo "error_high_pct = $&error_high"
 echo "residual_pct = $&residual"
 echo "dv3_mv = $&dv3"
+
+* count the run's cost
+rusage totiter
 .endc
 .end

@@ -60,5 +60,8 @@ echo "v3op_v = $&v3op_v"
 echo "h_v = $&h_v"
 echo "dv3_mv = $&dv3_mv"
 echo "error_pct = $&error_pct"
+
+* count the run's cost
+rusage totiter
 .endc
 .end

@@ -196,5 +196,8 @@ echo "h_change_low_mv = $&shift"
 echo "droop_low_pct = $&change"
 let droop = max(droop, abs(change))
 echo "droop_pct = $&droop"
+
+* count the run's cost
+rusage totiter
 .endc
 .end

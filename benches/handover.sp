@@ -39,5 +39,8 @@ let drift_lsb = abs(after - before) / ilsb
 echo "peak_lsb = $&peak_lsb"
 echo "area_lsb_ns = $&area_lsb_ns"
 echo "drift_lsb = $&drift_lsb"
+
+* count the run's cost
+rusage totiter
 .endc
 .end

@@ -385,7 +385,7 @@ own source calibrates or takes its slot edge.
 
 #. Each cell is calibrated at its own operating point, with its CAL line and
    SAMPLE high and the other held voltages held. Source B calibrates beside
-   every cell, and source A beside the spare with LPH high.
+   cells 0 to 14, and source A beside the spare with LPH high.
 #. One transient runs a slot edge for every source at once. X is held at
    the cells' mean held voltage, ICAL and ICALL where calibration left them,
    and XL at the held voltage of the LSB source that takes the edge. SAMPLE
@@ -393,13 +393,30 @@ own source calibrates or takes its slot edge.
    that, then the same for source A with LPH falling. Each held voltage
    keeps the change that its own edge gave it.
 #. With every held voltage at its calibrated value plus that change, and the
-   outputs held at VDD through 1 mOhm, a sweep of operating points turns
-   the cells on in thermometer order and the bits on and off with either
-   source feeding, one input a point. The steps of the OUTP current are the
-   currents of the sources. Node 3 in operation is read with each cell on OUTN and on OUTP,
-   each at VDD and at the full-scale output level.
-#. The same sweep with every M1 gate held at the mean held voltage gives the
-   uncalibrated currents.
+   outputs held at VDD through 1 mOhm, 57 operating points step the inputs
+   one at a time, so that every current is read between two points that
+   differ in one input. From all off, the cells come on in thermometer
+   order and the A bits after them, OUTP is let free once to set the
+   full-scale level, and source B takes over and its bits go off. Then every
+   held voltage moves to the mean calibrated voltage in one point, the B
+   bits come back on, source A takes over and its bits go off, and the cells
+   go off from cell 15 down to cell 0. The steps of the OUTP current are the
+   calibrated currents of the sources on the way up and the uncalibrated
+   ones on the way down. Node 3 in operation is read with each cell on OUTN
+   and on OUTP, each at VDD and at the full-scale output level.
+
+The operating points are the time points of one quasi-static transient with
+steps of 1 s, one point a second, so that each starts from the solution of
+the one before. With steps that long the capacitor currents stay under
+1e-12 A, and every held node keeps its DC path through its bench
+conductance, so each point is an operating point. Solved again as cold
+operating points, every point that a figure uses gave the same OUTP current
+within 1e-12 A and the same V(3) within 0.06 uV (the step's review, tt and
+ff). The full-scale level is taken over two points with OUTP free and kept on
+a 1 uF bench capacitor for the points that hold an output at it. With a
+single point the gear formula carries the capacitor's last step on into the
+points after it, and a first draft of this order read node 3 at a level
+that had run up to 3.4 V at ff.
 
 ``scripts/matched_post.py`` reads the records of the run, takes the spread
 as the sample standard deviation of the 16 calibrated MSB currents, and runs
@@ -464,6 +481,136 @@ level alike, so mismatch sets the figure more than the output level does.
 The plan adds each source's wire-resistance shift to these figures, 1.8 to
 1.95 mV on the unit cell as first drawn (later review G1), which leaves
 about 0.4 mV at ff.
+
+Newton iterations of the matched bench
+--------------------------------------
+
+signoff runs ngspice in its HSPICE compatibility mode (``ngbehavior=hsa``).
+In that mode ngspice solves every point of a DC sweep with a full
+operating-point search from the junction initial guess, as it does for
+every ``op``, rather than from the point before. Without the mode the same
+sweep with nothing changing takes 12 iterations a point against 29 with it.
+From the deck's 18 nodesets a cold solve of the block takes 29 to 32
+iterations at tt, and most of them go to the nodes that float: the source of
+the cascode that is off (node 4 or 5 of every cell, near 1.04 V, held only by
+subthreshold currents) and the inner nodes of the NOR stacks. With a nodeset
+on every node of a solved state the same state takes 8 iterations, 18 with
+nodes 4 and 5 left free, 15 with the stack nodes free and 9 with the gate
+outputs free. The old bench made 17 cold solves for the closed loops, one
+for the full-scale level and 59 for the sweep.
+
+The bench now solves the closed loops as before, 16 of them, and takes the
+operating points from the quasi-static transient above, where a point
+starts from the one before. A point still costs about 21 iterations at tt
+and 28 to 33 at ff, because a cell that switches must find its floating nodes
+again and the kit's devices extrapolate their voltages linearly from the two
+points before, so the point after a switch starts past its state. The
+slot-edge transient runs with reltol 5e-3 and a 5 ns largest step. Against
+a converged run (reltol 1e-5 and 0.02 ns steps) every injection stays within
+13 uV, under 0.0006 % of I0, and those of the MSB cells differ from their
+common part by at most 9 uV at tt and 12 uV at ff (the step's review).
+
+.. list-table:: Iterations of one run with no mismatch, ``signoff sim signoff/dac8.toml matched --schematic --samples 0``
+   :header-rows: 1
+
+   * - analysis
+     - old tt
+     - old ss
+     - old ff
+     - new tt
+     - new ss
+     - new ff
+   * - closed loops
+     - 541
+     - 527
+     - 714
+     - 509
+     - 496
+     - 672
+   * - slot-edge transient
+     - 698
+     - 655
+     - 730
+     - 493
+     - 472
+     - 519
+   * - full-scale level
+     - 88
+     - 44
+     - 100
+     - in the operating points
+     - in the operating points
+     - in the operating points
+   * - operating points
+     - 1814
+     - 1855
+     - 2428
+     - 1209
+     - 1096
+     - 1596
+   * - total
+     - 3141
+     - 3081
+     - 3972
+     - 2211
+     - 2064
+     - 2787
+
+The old counts come from the deck of commit 6ec6b71 with ``rusage totiter``
+added after each analysis, on the block schematic of that commit. The new
+ones are from the final deck on the block schematic with the array. With
+mismatch the new bench took 2214 to 2247 iterations at tt, 2053 to 2106 at
+ss and 2826 to 3079 at ff over samples 1 to 5. At ff (-40 C) the floating
+nodes sit deeper in subthreshold and an operating point costs about 30
+iterations.
+
+The plan's bound of 1000 iterations a run is not reached, and
+``signoff/pending`` lists it with the worst run of CI. The closed loops and
+the slot-edge transient alone take about 1000, and these attempts found no
+way to bring the run down further:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - result at tt
+   * - a nodeset on every node, from one solved closed loop
+     - 8 iterations for that loop, 433 for the next one, which fell back to
+       gmin stepping because the nodesets of the cell under calibration were
+       those of a cell in operation
+   * - nodesets only on the nodes that every closed loop shares
+     - 20 to 31 iterations a loop, no gain
+   * - the closed loops as a quasi-static transient with 1 s steps
+     - 19925 iterations for 17 loops, because the Newton iteration fails at
+       every change of loop and the step is cut eightfold again and again
+   * - the operating points as a transient with steps of 10 us, 1 us, 100 ns
+       or 1 ns
+     - 1200 to 1928 iterations for the 59 points, no better than steps of 1 s
+   * - the slot-edge transient with trtol 20 or 50
+     - 485 to 508 iterations, but source B's injection moved by 3.5 uV, so
+       it was not kept
+   * - the uncalibrated currents read by moving one held voltage to the
+       mean while its cell is on, in place of taking the cells off again
+     - 939 iterations for the operating points against 1209, but a current
+       read across two input changes picks up the other cells' response to
+       a shared VSS drop (the step's review, Z3), so it was not kept
+   * - ``.option gmin=1e-10``
+     - 2289 iterations at ff against 2779, but the INL moved by 0.003 LSB,
+       because the larger conductance across every junction changes the
+       leakage that sets the floating nodes, so it was not kept
+   * - ``.option klu``
+     - 2654, 2201 and 13866 iterations at tt, ss and ff against 1941, 1933
+       and 2611 on the first version of the new deck, so the matched bench
+       keeps the default solver
+
+The new bench was held to the old one on tt, ss and ff with samples 0 to 5
+(``tests/cases/matched_compare.txt``, written by
+``tests/matched_compare.py`` from the two sets of runs and read by
+``tests/test_matched_compare.py``), both on the block schematic with the
+array, the old deck with the array's probe names. The largest differences
+were 3.0e-5 % of I0 in spread_pct, 5.0e-5 LSB in inl_lsb, 5.3e-5 LSB in
+dnl_lsb, 5.7e-5 LSB in inl_uncal_lsb and 0.001 mV in dv3_mv, against
+tolerances of 0.001 %, 0.005, 0.005 and 0.01 LSB and 0.05 mV.
 
 The calibration round
 ---------------------
@@ -686,11 +833,24 @@ ICAL carries I0 in calibration only, so its track's resistance moves node 3
 in calibration and not in operation. That track is therefore 1 um wide
 (about 1.3 Ohm a tile pitch) and meets the cell's ICAL pin through two vias.
 
-The dummy tile ``tile_msb_dummy`` is the same tile with every signal pin of
-its unit cell (D, CAL, SAMPLE, VBN, VCAS, H, X, ICAL, OUTP and OUTN) tied to
-VSS. It carries no current, because M0, M1 and both cascodes have their
-gates at VSS, and none of its devices touches a shared net. The shared rails
-and tracks only pass through it.
+The dummy tile ``tile_msb_dummy`` holds the leaf ``unitcell_msb_dummy`` and
+a hold capacitor, with the shared rails and tracks of the active tile passing
+through. The leaf keeps, in place and drawn exactly as in the unit cell, the
+devices that set a cell's current and node 3: both fingers of M0, M1, S1, S2,
+S3 and both fingers of each cascode. Their neighbours at the array's edge
+see the same diffusion, poly and contacts as an inner tile's. The drivers and
+S4 are left out, because their matching sets no cell's current, and they
+made up two thirds of the devices that every iteration of a bench on the
+block had to evaluate. Every terminal of the kept devices and both plates of
+the capacitor are on VSS, so the dummy carries no current and none of its
+devices touches a shared net. ``leaf/unitcell_msb_draw.tcl`` writes both
+leaves in one run. A KLayout XOR of the two leaves' GDS found nothing on any
+device layer in the dummy that the unit cell lacks.
+
+signoff's LVS drops a device whose terminals are all on one net, on both
+sides, so it passed the dummy with a device deleted from its schematic or a
+width changed (a scratch copy, this step). ``signoff/pending`` lists that
+with a reason that starts with "tool:".
 
 .. list-table::
    :header-rows: 1
@@ -706,11 +866,11 @@ and tracks only pass through it.
    * - ``tile_msb_dummy``
      - 20.85 x 26.72 um
      - 557.1 um2
-     - 41.1 fF
+     - 26.5 fF
    * - ``msb``
      - 149.1 x 168.3 um (125.1 x 160.3 um of tiles)
      - 25097 um2
-     - 2368 fF
+     - 2077 fF
 
 The figures are signoff's, from ``signoff run signoff/dac8.toml`` in
 ``.ci/run`` on a clean clone, where all three cells passed DRC, LVS and

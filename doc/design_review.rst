@@ -13,8 +13,10 @@ them. The rows D1 to D6 come from the first step's own hand analysis and
 benches, E1 to E7 and B1 to B7 from the block step, and G1 to G3 from the
 review of the plan's change after the first step. The rows H1 to H4 come from
 the calibration round of step 3, the table after them from a fresh review of
-that step's changes, and the last table (W1 to W8) from a fresh review of
-the MSB array of step 4.
+that step's changes, and the table W1 to W8 from a fresh review of the MSB
+array of step 4. The last two tables say what the matched-bench repair of
+step 6 shows for the plan's rows N3 to N5, and give a fresh review of that
+repair (Z1 to Z7).
 
 The steps are those of the plan's order of work: step 1 the hand
 analysis, the MSB tile and the repository, step 2 the block schematic with
@@ -787,3 +789,148 @@ column come from signoff's extraction of ``msb``.
      - None. The lines must pass through the ring to reach the straps, and
        the cost is wiring capacitance only.
      - signoff's extraction of ``msb``.
+
+Review of the plan's change after step 4
+----------------------------------------
+
+The plan's change after step 4 was reviewed by a fresh reviewer (rows N1 to
+N5 of the plan's own review). N1 and N2 belong to the node-voltage step.
+These rows say what the matched-bench repair of step 6 shows for N3 to N5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - row
+     - failing case
+     - severity
+     - what step 6 shows
+     - test or run
+   * - N3
+     - Iteration counts do not bound time on the extracted block: with the
+       array's 20 dummy tiles, each a whole unit cell, in the matched deck,
+       one iteration took 49 ms against 12.7 ms (16.4 against 6.2 ms with
+       KLU).
+     - high
+     - The block schematic now instantiates ``msb`` with its dummy tiles,
+       and the dummy tile keeps only the ten matched devices of a cell. On
+       the same 8081 iterations of calcycle, side by side, one iteration
+       took 7.63 ms with the light dummies against 14.48 ms with whole cells
+       as dummies, and 8.95 ms against 5.47 ms with no dummies at all. On
+       the matched deck the light dummies cost 68 % more a run, 66.5 s
+       against 39.7 s on the same 1941 iterations (this step's review, Z2).
+       KLU is measured on every bench in the design notes.
+     - The budget table of the design notes, from a clean-clone ``.ci/run``
+       on 8 and on 2 cores.
+   * - N4
+     - Cutting the sweep alone cannot reach 1000 iterations: the closed loops,
+       the transient and the full-scale point make 1327.
+     - medium
+     - signoff's HSPICE compatibility mode makes every sweep point a cold
+       operating-point search. The operating points now come from a
+       quasi-static transient and the slot-edge transient takes fewer
+       points, which brings a run with no mismatch from 3141, 3081 and
+       3972 iterations at tt, ss and ff to the counts in the design notes.
+       The closed loops and the slot edges alone still take about 1000, and
+       five recorded attempts found no way below that, so
+       ``miss:budget:matched_iterations`` stays listed with the worst run
+       of CI.
+     - ``make iterations`` on every matched run of the sign-off; the
+       per-analysis counts in the design notes.
+   * - N5
+     - holdcap_tenth lost its re-extraction in the budget.
+     - low
+     - The holdcap_tenth patch was run once through the new matched bench
+       on the schematic, 8 samples a corner: the worst spread stays far
+       under the 0.25 % row, so the fault is caught by neither row and
+       stays listed with the figures in ``signoff/pending``.
+     - signoff's faults check of holdcap_tenth in CI.
+
+Review of the matched-bench repair
+----------------------------------
+
+A fresh reviewer had the specification, the plan, its reviews and the
+changes of step 6 (the matched deck, the block schematic with the array and
+the light dummy tile, and the iteration check). It ran the matched bench
+through ``signoff sim`` on clones, with planted variants (a 2 Ohm VSS
+resistance shared by the array, a dummy tile without devices, a dummy
+schematic cut down to one device), and solved every operating point of the
+transient again as a cold operating point. It ran two mismatch samples a
+corner, no whole sign-off and no extracted block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - row
+     - failing case
+     - severity
+     - fix, or why none
+     - test or run
+   * - Z1
+     - The listed worst count came from a run with no mismatch, which the
+       sign-off never makes, and every mismatch run passed it, up to 2921
+       at ff, so ``make test`` would fail. At ff sample 1 the first
+       operating point, with every cell on and OUTP free, fell into dynamic
+       gmin stepping.
+     - high
+     - The row now gives the worst of the sign-off's own runs in CI. The
+       operating points start from all off with the outputs held, and no
+       run since fell into gmin stepping.
+     - ``make iterations`` in CI.
+   * - Z2
+     - The matched run costs as much CPU as before the repair: the new deck
+       halves the time, and the light dummy tiles take it back (68 % more a
+       run on the same iterations). signoff's LVS drops the shorted dummies,
+       so ``msb`` passed with its 20 dummy instances deleted from the
+       schematic.
+     - high
+     - The dummies stay in the block schematic, because the extracted
+       array carries them all the same: signoff's extraction of ``msb``
+       holds 680 transistors and 36 capacitors, the dummies included. The
+       cost is kept as iterations times a measured cost per iteration.
+     - The budget table of the design notes.
+   * - Z3
+     - A cell's calibrated current was read across two input changes (its
+       held voltage to the mean, then its data line), and the uncalibrated
+       one with the other cells still at their calibrated voltages. With
+       2 Ohm of shared VSS the calibrated currents moved by up to 0.0058 %
+       of I0 and the spread read 7 to 9 % high.
+     - medium
+     - Every current is now read between two points one input apart: the
+       cells come on with every held voltage calibrated, every held voltage
+       moves to the mean in one point, and the cells go off again. This
+       costs about 260 iterations more a run.
+     - The nominal matched run with wire resistance on the block (step 10).
+   * - Z4
+     - Nothing checked the dummy devices: with the dummy's schematic cut to
+       one device and its capacitor removed, signoff's LVS still passed.
+     - medium
+     - ``scripts/dummy_check.tcl`` (``make dummies``) counts the leaf's
+       extracted devices by model, W and L against its schematic. The
+       leaf's copies in the tile and the array are not checked, and no
+       fault plants a ring tile without devices; ``signoff/pending`` lists
+       both.
+     - ``make dummies``; ``tests/dummy_check.test``.
+   * - Z5
+     - The deck claimed that reltol 5e-3 moved the injections by under
+       1 uV. Source A's moved by up to 7 uV, and against a converged run the
+       MSB cells' differences stay within 9 uV at tt and 12 uV at ff, under
+       0.0006 % of I0.
+     - low
+     - The comment and the design notes give the measured bound.
+     - The reviewer's slot-edge decks, once.
+   * - Z6
+     - The comparison case's mismatch rows were run on the old schematic,
+       while the dummies' devices change every sample's mismatch draw on
+       the new one.
+     - low
+     - Both decks were run again on the new schematic, the old one with
+       the array's probe names, and the case says so.
+     - ``tests/test_matched_compare.py``.
+   * - Z7
+     - The design notes and the README still described the sweep, the old
+       dummy tile and its wiring, and the cross-checks' own runs.
+     - low
+     - Rewritten.
+     - Reading.

@@ -30,8 +30,9 @@ def main(old, new):
     before, after = figures(old), figures(new)
     lines = [
         "# Written by tests/matched_compare.py; run it again to rewrite this file.",
-        "# The old matched deck (commit 6ec6b71) and the new one, run on the same",
-        "# schematic with signoff sim signoff/dac8.toml matched --schematic",
+        "# The old matched deck (commit 6ec6b71, with the MSB array's probe names)",
+        "# and the new one, both run on the block schematic with the array and its",
+        "# dummy tiles, with signoff sim signoff/dac8.toml matched --schematic",
         "# --corner C --samples 0 and --samples 5 at tt, ss and ff.",
         "# run figure old new",
     ]
@@ -41,7 +42,7 @@ def main(old, new):
             new_value = after.get(run, {}).get(name, "missing")
             lines.append(f"{run} {name} {old_value} {new_value}")
     CASE.write_text("\n".join(lines) + "\n")
-    print(f"matched_compare: wrote {CASE.relative_to(ROOT)}, {len(lines) - 5} rows")
+    print(f"matched_compare: wrote {CASE.relative_to(ROOT)}, {len(lines) - 6} rows")
 
 
 if __name__ == "__main__":

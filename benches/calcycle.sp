@@ -218,6 +218,7 @@ alterparam h2 = $&hbottom
 alterparam ha = $&hanom
 alterparam hb = $&hbnom
 echo "calcycle H nominal $&hnom, weak end $&htop, strong end $&hbottom, A $&hanom, B $&hbnom"
+rusage totiter
 reset
 tran 0.5n 4450n 0 10n
 
@@ -360,7 +361,7 @@ echo "edge_area_lsb_ns = $&area"
 echo "edge_peak_lsb = $&peak"
 echo "edge_step_lsb = $&levelstep"
 
-* count the run's cost
+* count the iterations since the last reset, as before each reset
 rusage totiter
 .endc
 .end

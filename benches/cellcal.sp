@@ -47,6 +47,7 @@ while round < 2
     alterparam mismatch = $&offset
     alterparam hstart = $&start
     alterparam xstart = $&start
+    rusage totiter
     reset
     tran 0.5n 1100n
     meas tran hheld find v(h) at=1060n
@@ -70,6 +71,7 @@ while index < 3
   alterparam hstart = $&start
   alterparam xstart = $&far
   alterparam hnextstart = $&nominal
+  rusage totiter
   reset
   tran 0.5n 1200n
   meas tran hheld find v(h) at=1100n
@@ -100,7 +102,7 @@ echo "error_high_pct = $&error_high"
 echo "residual_pct = $&residual"
 echo "dv3_mv = $&dv3"
 
-* count the run's cost
+* count the iterations since the last reset, as before each reset
 rusage totiter
 .endc
 .end

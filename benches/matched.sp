@@ -15,11 +15,11 @@ xdut vdd vss iref d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 + sample b3 b2 b1 b0 lph outp outn dac8
 
 * Bench state. Closed loops: cell k at step k, source B beside cells 0 to 14
-* and source A beside the spare. Slot edges: step 100. Operating points:
-* step 200, one point a second of a quasi-static transient, so that each
-* point starts from the one before it.
+* and source A beside the spare. Slot edges: step 100. Full-scale level: step
+* 150. Operating points: step 200, one point a second of a quasi-static
+* transient, so that each point starts from the one before.
 vstep step 0 0
-bpoint point 0 v = v(step) > 199.5 ? min(floor(time), 56) : -1
+bpoint point 0 v = v(step) > 199.5 ? min(floor(time), 55) : -1
 
 * slot edges: SAMPLE falls, CAL falls and LPH rises 5 ns later, SAMPLE rises 5 ns
 * after that; then the same for source A with LPH falling
@@ -46,53 +46,63 @@ bcal14 cal14 0 v = abs(v(step)-100) < 0.5 ? v(caledge) : v(vdd)*(abs(v(step)-14)
 bcal15 cal15 0 v = abs(v(step)-100) < 0.5 ? v(caledge) : v(vdd)*(abs(v(step)-15) < 0.5)
 bsample sample 0 v = abs(v(step)-100) < 0.5 ? v(sampleedge) : v(vdd)*(v(step) < 15.5)
 blph lph 0 v = abs(v(step)-100) < 0.5 ? v(lphedge) : v(step) < 99 ? v(vdd)*(v(step) > 14.5) :
-+ v(vdd)*(v(point) > 22.5 && v(point) < 33.5)
++ v(vdd)*(v(point) > 21.5 && v(point) < 32.5)
 
 * Operating points, each one input away from the point it is read against.
 * From all off at point 0 the cells come on at 1 to 16 and the A bits at 17
-* to 20. At 21 and 22 OUTP is free and sets the full-scale level, B takes
-* over at 23 and its bits go off at 25 to 28. At 29 every held voltage moves
-* to the mean, the B bits come on at 30 to 33, A takes over at 34, its bits
-* go off at 35 to 38 and the cells at 39 to 54, from cell 15 down to cell 0.
-* At 55 every held voltage is back.
-bd0 d0 0 v = v(vdd)*(v(step) > 199.5 && v(point) > 0.5 && v(point) < 53.5)
-bd1 d1 0 v = v(vdd)*(v(step) > 199.5 && v(point) > 1.5 && v(point) < 52.5)
-bd2 d2 0 v = v(vdd)*(v(step) > 199.5 && v(point) > 2.5 && v(point) < 51.5)
-bd3 d3 0 v = v(vdd)*(v(step) > 199.5 && v(point) > 3.5 && v(point) < 50.5)
-bd4 d4 0 v = v(vdd)*(v(step) > 199.5 && v(point) > 4.5 && v(point) < 49.5)
-bd5 d5 0 v = v(vdd)*(v(step) > 199.5 && v(point) > 5.5 && v(point) < 48.5)
-bd6 d6 0 v = v(vdd)*(v(step) > 199.5 && v(point) > 6.5 && v(point) < 47.5)
-bd7 d7 0 v = v(vdd)*(v(step) > 199.5 && v(point) > 7.5 && v(point) < 46.5)
-bd8 d8 0 v = v(vdd)*(v(step) > 199.5 && v(point) > 8.5 && v(point) < 45.5)
-bd9 d9 0 v = v(vdd)*(v(step) > 199.5 && v(point) > 9.5 && v(point) < 44.5)
-bd10 d10 0 v = v(vdd)*(v(step) > 199.5 && v(point) > 10.5 && v(point) < 43.5)
-bd11 d11 0 v = v(vdd)*(v(step) > 199.5 && v(point) > 11.5 && v(point) < 42.5)
-bd12 d12 0 v = v(vdd)*(v(step) > 199.5 && v(point) > 12.5 && v(point) < 41.5)
-bd13 d13 0 v = v(vdd)*(v(step) > 199.5 && v(point) > 13.5 && v(point) < 40.5)
-bd14 d14 0 v = v(vdd)*(v(step) > 199.5 && v(point) > 14.5 && v(point) < 39.5)
-bd15 d15 0 v = v(vdd)*(v(step) > 199.5 && v(point) > 15.5 && v(point) < 38.5)
-bb0 b0 0 v = v(vdd)*(v(step) > 199.5 && ((v(point) > 16.5 && v(point) < 27.5) ||
-+ (v(point) > 29.5 && v(point) < 37.5)))
-bb1 b1 0 v = v(vdd)*(v(step) > 199.5 && ((v(point) > 17.5 && v(point) < 26.5) ||
-+ (v(point) > 30.5 && v(point) < 36.5)))
-bb2 b2 0 v = v(vdd)*(v(step) > 199.5 && ((v(point) > 18.5 && v(point) < 25.5) ||
-+ (v(point) > 31.5 && v(point) < 35.5)))
-bb3 b3 0 v = v(vdd)*(v(step) > 199.5 && ((v(point) > 19.5 && v(point) < 24.5) ||
-+ (v(point) > 32.5 && v(point) < 34.5)))
+* to 20. OUTP is held at the full-scale level at 21 and 22, where B takes
+* over, and its bits go off at 24 to 27. At 28 every held voltage moves to
+* the mean, the B bits come on at 29 to 32, A takes over at 33, its bits go
+* off at 34 to 37 and the cells at 38 to 53, from cell 15 down to cell 0. At
+* 54 every held voltage is back. The full-scale level has every input on.
+bd0 d0 0 v = v(vdd)*(abs(v(step)-150) < 0.5 || (v(step) > 199.5 && v(point) > 0.5 &&
++ v(point) < 52.5))
+bd1 d1 0 v = v(vdd)*(abs(v(step)-150) < 0.5 || (v(step) > 199.5 && v(point) > 1.5 &&
++ v(point) < 51.5))
+bd2 d2 0 v = v(vdd)*(abs(v(step)-150) < 0.5 || (v(step) > 199.5 && v(point) > 2.5 &&
++ v(point) < 50.5))
+bd3 d3 0 v = v(vdd)*(abs(v(step)-150) < 0.5 || (v(step) > 199.5 && v(point) > 3.5 &&
++ v(point) < 49.5))
+bd4 d4 0 v = v(vdd)*(abs(v(step)-150) < 0.5 || (v(step) > 199.5 && v(point) > 4.5 &&
++ v(point) < 48.5))
+bd5 d5 0 v = v(vdd)*(abs(v(step)-150) < 0.5 || (v(step) > 199.5 && v(point) > 5.5 &&
++ v(point) < 47.5))
+bd6 d6 0 v = v(vdd)*(abs(v(step)-150) < 0.5 || (v(step) > 199.5 && v(point) > 6.5 &&
++ v(point) < 46.5))
+bd7 d7 0 v = v(vdd)*(abs(v(step)-150) < 0.5 || (v(step) > 199.5 && v(point) > 7.5 &&
++ v(point) < 45.5))
+bd8 d8 0 v = v(vdd)*(abs(v(step)-150) < 0.5 || (v(step) > 199.5 && v(point) > 8.5 &&
++ v(point) < 44.5))
+bd9 d9 0 v = v(vdd)*(abs(v(step)-150) < 0.5 || (v(step) > 199.5 && v(point) > 9.5 &&
++ v(point) < 43.5))
+bd10 d10 0 v = v(vdd)*(abs(v(step)-150) < 0.5 || (v(step) > 199.5 && v(point) > 10.5 &&
++ v(point) < 42.5))
+bd11 d11 0 v = v(vdd)*(abs(v(step)-150) < 0.5 || (v(step) > 199.5 && v(point) > 11.5 &&
++ v(point) < 41.5))
+bd12 d12 0 v = v(vdd)*(abs(v(step)-150) < 0.5 || (v(step) > 199.5 && v(point) > 12.5 &&
++ v(point) < 40.5))
+bd13 d13 0 v = v(vdd)*(abs(v(step)-150) < 0.5 || (v(step) > 199.5 && v(point) > 13.5 &&
++ v(point) < 39.5))
+bd14 d14 0 v = v(vdd)*(abs(v(step)-150) < 0.5 || (v(step) > 199.5 && v(point) > 14.5 &&
++ v(point) < 38.5))
+bd15 d15 0 v = v(vdd)*(abs(v(step)-150) < 0.5 || (v(step) > 199.5 && v(point) > 15.5 &&
++ v(point) < 37.5))
+bb0 b0 0 v = v(vdd)*(abs(v(step)-150) < 0.5 || (v(step) > 199.5 && ((v(point) > 16.5 &&
++ v(point) < 26.5) || (v(point) > 28.5 && v(point) < 36.5))))
+bb1 b1 0 v = v(vdd)*(abs(v(step)-150) < 0.5 || (v(step) > 199.5 && ((v(point) > 17.5 &&
++ v(point) < 25.5) || (v(point) > 29.5 && v(point) < 35.5))))
+bb2 b2 0 v = v(vdd)*(abs(v(step)-150) < 0.5 || (v(step) > 199.5 && ((v(point) > 18.5 &&
++ v(point) < 24.5) || (v(point) > 30.5 && v(point) < 34.5))))
+bb3 b3 0 v = v(vdd)*(abs(v(step)-150) < 0.5 || (v(step) > 199.5 && ((v(point) > 19.5 &&
++ v(point) < 23.5) || (v(point) > 31.5 && v(point) < 33.5))))
 
 * Outputs held at VDD through 1 mOhm, because the loads take a share of each
-* current step equal to the force resistance over the load's 1 kOhm. At points
-* 21 and 22 the force on OUTP follows OUTP itself, so no current flows and
-* OUTP settles at the full-scale level, which a 1 uF bench capacitor keeps for
-* OUTP at point 23 and OUTN at 56. The capacitor follows the level for two
-* points, because with one the gear formula carries its last step on into the
-* points after it.
-blevel 0 level i = v(step) > 199.5 && abs(v(point)-21.5) < 1 ? v(outp)-v(level) : 0
-clevel level 0 1u
-rlevel level 0 1T
-bforcep forcep 0 v = v(step) > 199.5 && abs(v(point)-21.5) < 1 ? v(outp) :
-+ v(step) > 199.5 && abs(v(point)-23) < 0.5 ? v(level) : v(vdd)
-bforcen forcen 0 v = v(step) > 199.5 && abs(v(point)-56) < 0.5 ? v(level) : v(vdd)
+* current step equal to the force resistance over the load's 1 kOhm. OUTP is
+* held at the full-scale level at points 21 and 22, and OUTN at 55. The force
+* resistors open for the operating point that finds that level.
+vlow low 0 {vdd}
+bforcep forcep 0 v = v(step) > 199.5 && abs(v(point)-21.5) < 1 ? v(low) : v(vdd)
+bforcen forcen 0 v = v(step) > 199.5 && abs(v(point)-55) < 0.5 ? v(low) : v(vdd)
 routp forcep senseop 1m
 routn forcen senseon 1m
 vmp senseop outp 0
@@ -120,41 +130,41 @@ vholda holda 0 0.8
 vholdb holdb 0 0.8
 vholdmean holdmean 0 0.8
 bh0 xdut.h0 0 i = abs(v(step)-0) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
-+ v(xdut.h0) - (v(point) > 28.5 && v(point) < 54.5 ? v(holdmean) : v(hold0))
++ v(xdut.h0) - (v(point) > 27.5 && v(point) < 53.5 ? v(holdmean) : v(hold0))
 bh1 xdut.h1 0 i = abs(v(step)-1) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
-+ v(xdut.h1) - (v(point) > 28.5 && v(point) < 54.5 ? v(holdmean) : v(hold1))
++ v(xdut.h1) - (v(point) > 27.5 && v(point) < 53.5 ? v(holdmean) : v(hold1))
 bh2 xdut.h2 0 i = abs(v(step)-2) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
-+ v(xdut.h2) - (v(point) > 28.5 && v(point) < 54.5 ? v(holdmean) : v(hold2))
++ v(xdut.h2) - (v(point) > 27.5 && v(point) < 53.5 ? v(holdmean) : v(hold2))
 bh3 xdut.h3 0 i = abs(v(step)-3) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
-+ v(xdut.h3) - (v(point) > 28.5 && v(point) < 54.5 ? v(holdmean) : v(hold3))
++ v(xdut.h3) - (v(point) > 27.5 && v(point) < 53.5 ? v(holdmean) : v(hold3))
 bh4 xdut.h4 0 i = abs(v(step)-4) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
-+ v(xdut.h4) - (v(point) > 28.5 && v(point) < 54.5 ? v(holdmean) : v(hold4))
++ v(xdut.h4) - (v(point) > 27.5 && v(point) < 53.5 ? v(holdmean) : v(hold4))
 bh5 xdut.h5 0 i = abs(v(step)-5) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
-+ v(xdut.h5) - (v(point) > 28.5 && v(point) < 54.5 ? v(holdmean) : v(hold5))
++ v(xdut.h5) - (v(point) > 27.5 && v(point) < 53.5 ? v(holdmean) : v(hold5))
 bh6 xdut.h6 0 i = abs(v(step)-6) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
-+ v(xdut.h6) - (v(point) > 28.5 && v(point) < 54.5 ? v(holdmean) : v(hold6))
++ v(xdut.h6) - (v(point) > 27.5 && v(point) < 53.5 ? v(holdmean) : v(hold6))
 bh7 xdut.h7 0 i = abs(v(step)-7) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
-+ v(xdut.h7) - (v(point) > 28.5 && v(point) < 54.5 ? v(holdmean) : v(hold7))
++ v(xdut.h7) - (v(point) > 27.5 && v(point) < 53.5 ? v(holdmean) : v(hold7))
 bh8 xdut.h8 0 i = abs(v(step)-8) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
-+ v(xdut.h8) - (v(point) > 28.5 && v(point) < 54.5 ? v(holdmean) : v(hold8))
++ v(xdut.h8) - (v(point) > 27.5 && v(point) < 53.5 ? v(holdmean) : v(hold8))
 bh9 xdut.h9 0 i = abs(v(step)-9) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
-+ v(xdut.h9) - (v(point) > 28.5 && v(point) < 54.5 ? v(holdmean) : v(hold9))
++ v(xdut.h9) - (v(point) > 27.5 && v(point) < 53.5 ? v(holdmean) : v(hold9))
 bh10 xdut.h10 0 i = abs(v(step)-10) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
-+ v(xdut.h10) - (v(point) > 28.5 && v(point) < 54.5 ? v(holdmean) : v(hold10))
++ v(xdut.h10) - (v(point) > 27.5 && v(point) < 53.5 ? v(holdmean) : v(hold10))
 bh11 xdut.h11 0 i = abs(v(step)-11) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
-+ v(xdut.h11) - (v(point) > 28.5 && v(point) < 54.5 ? v(holdmean) : v(hold11))
++ v(xdut.h11) - (v(point) > 27.5 && v(point) < 53.5 ? v(holdmean) : v(hold11))
 bh12 xdut.h12 0 i = abs(v(step)-12) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
-+ v(xdut.h12) - (v(point) > 28.5 && v(point) < 54.5 ? v(holdmean) : v(hold12))
++ v(xdut.h12) - (v(point) > 27.5 && v(point) < 53.5 ? v(holdmean) : v(hold12))
 bh13 xdut.h13 0 i = abs(v(step)-13) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
-+ v(xdut.h13) - (v(point) > 28.5 && v(point) < 54.5 ? v(holdmean) : v(hold13))
++ v(xdut.h13) - (v(point) > 27.5 && v(point) < 53.5 ? v(holdmean) : v(hold13))
 bh14 xdut.h14 0 i = abs(v(step)-14) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
-+ v(xdut.h14) - (v(point) > 28.5 && v(point) < 54.5 ? v(holdmean) : v(hold14))
++ v(xdut.h14) - (v(point) > 27.5 && v(point) < 53.5 ? v(holdmean) : v(hold14))
 bh15 xdut.h15 0 i = abs(v(step)-15) < 0.5 || abs(v(step)-100) < 0.5 ? 0 :
-+ v(xdut.h15) - (v(point) > 28.5 && v(point) < 54.5 ? v(holdmean) : v(hold15))
++ v(xdut.h15) - (v(point) > 27.5 && v(point) < 53.5 ? v(holdmean) : v(hold15))
 bha xdut.ha 0 i = abs(v(step)-15) < 0.5 || (abs(v(step)-100) < 0.5 && time > 12n) ? 0 :
-+ v(xdut.ha) - (v(point) > 28.5 && v(point) < 54.5 ? v(holdmean) : v(holda))
++ v(xdut.ha) - (v(point) > 27.5 && v(point) < 53.5 ? v(holdmean) : v(holda))
 bhb xdut.hb 0 i = v(step) < 14.5 || abs(v(step)-100) < 0.5 ? 0 :
-+ v(xdut.hb) - (v(point) > 28.5 && v(point) < 54.5 ? v(holdmean) : v(holdb))
++ v(xdut.hb) - (v(point) > 27.5 && v(point) < 53.5 ? v(holdmean) : v(holdb))
 
 * X, XL, ICAL and ICALL held for the slot edges and the operating points,
 * XL at the held voltage of the LSB source that takes its edge
@@ -252,54 +262,64 @@ end
 let mean = sum / 16
 alter vholdmean dc = $&mean
 
+* full-scale output level with every input on and the outputs free
+alter vstep dc = 150
+alter routp r = 1e12
+alter routn r = 1e12
+op
+let level = v(outp)
+alter vlow dc = $&level
+alter routp r = 1m
+alter routn r = 1m
+
 * Operating points, one a second with steps of a second, so that each point
-* is a warm start from the one before; capacitor currents stay under 1e-13 A.
+* is a warm start from the one before; capacitor currents stay under 1e-12 A.
 * The slot-edge sources are flattened so that they set no breakpoints.
 alter @vcaledge[pwl] = [ 0 0 1000 0 ]
 alter @vsampleedge[pwl] = [ 0 0 1000 0 ]
 alter @vlphedge[pwl] = [ 0 0 1000 0 ]
 alter vstep dc = 200
 option trtol=1e6 itl4=100
-tran 1 57 0 1
+tran 1 56 0 1
 
 * take the last time point of every operating point
 let moment = time
-let last = vector(57)
+let last = vector(56)
 let index = 0
 while index < length(moment)
   let slot = floor(moment[index])
-  if slot > 56
-    let slot = 56
+  if slot > 55
+    let slot = 55
   end
   let last[slot] = index
   let index = index + 1
 end
-let sunk = vector(57)
+let sunk = vector(56)
 let allsunk = i(vmp)
 let slot = 0
-while slot < 57
+while slot < 56
   let sunk[slot] = allsunk[last[slot]]
   let slot = slot + 1
 end
 
-* cell k comes on at k+1 and goes off again at the mean at 54-k
+* cell k comes on at k+1 and goes off again at the mean at 53-k
 foreach k $msb
   let current = sunk[$k + 1] - sunk[$k]
   echo "matched msb cal $k $&current"
-  let current = sunk[53 - $k] - sunk[54 - $k]
+  let current = sunk[52 - $k] - sunk[53 - $k]
   echo "matched msb uncal $k $&current"
 end
 
-* A bits come on at 17+b and go off at the mean at 38-b, B bits go off at
-* 28-b and come on at the mean at 30+b
+* A bits come on at 17+b and go off at the mean at 37-b, B bits go off at
+* 27-b and come on at the mean at 29+b
 foreach b 0 1 2 3
   let current = sunk[17 + $b] - sunk[16 + $b]
   echo "matched bit cal A $b $&current"
-  let current = sunk[27 - $b] - sunk[28 - $b]
+  let current = sunk[26 - $b] - sunk[27 - $b]
   echo "matched bit cal B $b $&current"
-  let current = sunk[37 - $b] - sunk[38 - $b]
+  let current = sunk[36 - $b] - sunk[37 - $b]
   echo "matched bit uncal A $b $&current"
-  let current = sunk[30 + $b] - sunk[29 + $b]
+  let current = sunk[29 + $b] - sunk[28 + $b]
   echo "matched bit uncal B $b $&current"
 end
 
@@ -307,18 +327,18 @@ end
 * full scale
 foreach k $msb
   let node = v(xdut.xmsb.xt{$k}.xcell.n3)
-  foreach point 0 56 16 21
+  foreach point 0 55 16 21
     let value = node[last[$point]]
     echo "matched v3 msb$k op $&value"
   end
 end
 let node = v(xdut.n3a)
-foreach point 0 56 20 21
+foreach point 0 55 20 21
   let value = node[last[$point]]
   echo "matched v3 lsbA op $&value"
 end
 let node = v(xdut.n3b)
-foreach point 23 24 28
+foreach point 22 23 27
   let value = node[last[$point]]
   echo "matched v3 lsbB op $&value"
 end

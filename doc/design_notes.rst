@@ -393,11 +393,11 @@ own source calibrates or takes its slot edge.
    that, then the same for source A with LPH falling. Each held voltage
    keeps the change that its own edge gave it.
 #. With every held voltage at its calibrated value plus that change, and the
-   outputs held at VDD through 1 mOhm, 57 operating points step the inputs
+   outputs held at VDD through 1 mOhm, 56 operating points step the inputs
    one at a time, so that every current is read between two points that
    differ in one input. From all off, the cells come on in thermometer
-   order and the A bits after them, OUTP is let free once to set the
-   full-scale level, and source B takes over and its bits go off. Then every
+   order and the A bits after them, OUTP is held at the full-scale level,
+   and source B takes over and its bits go off. Then every
    held voltage moves to the mean calibrated voltage in one point, the B
    bits come back on, source A takes over and its bits go off, and the cells
    go off from cell 15 down to cell 0. The steps of the OUTP current are the
@@ -412,11 +412,12 @@ the one before. With steps that long the capacitor currents stay under
 conductance, so each point is an operating point. Solved again as cold
 operating points, every point that a figure uses gave the same OUTP current
 within 1e-12 A and the same V(3) within 0.06 uV (the step's review, tt and
-ff). The full-scale level is taken over two points with OUTP free and kept on
-a 1 uF bench capacitor for the points that hold an output at it. With a
-single point the gear formula carries the capacitor's last step on into the
-points after it, and a first draft of this order read node 3 at a level
-that had run up to 3.4 V at ff.
+ff). The full-scale level comes from one operating point before the
+transient, with every input on and the output force resistors opened, as
+in the old bench. A draft that took it inside the transient, with OUTP let
+free at one point, cost up to 1500 iterations at that point in one ff
+sample of CI (3965 in the run), where the Newton iteration failed again
+and again and the step was cut.
 
 ``scripts/matched_post.py`` reads the records of the run, takes the spread
 as the sample standard deviation of the 16 calibrated MSB currents, and runs
@@ -539,28 +540,28 @@ common part by at most 9 uV at tt and 12 uV at ff (the step's review).
      - 44
      - 100
      - in the operating points
-     - in the operating points
-     - in the operating points
+     - 
+     - 
    * - operating points
      - 1814
      - 1855
      - 2428
-     - 1209
-     - 1096
-     - 1596
+     - 1292
+     - 1135
+     - 1687
    * - total
      - 3141
      - 3081
      - 3972
-     - 2211
-     - 2064
-     - 2787
+     - 2294
+     - 2103
+     - 2878
 
 The old counts come from the deck of commit 6ec6b71 with ``rusage totiter``
 added after each analysis, on the block schematic of that commit. The new
 ones are from the final deck on the block schematic with the array. With
-mismatch the new bench took 2214 to 2247 iterations at tt, 2053 to 2106 at
-ss and 2826 to 3079 at ff over samples 1 to 5. At ff (-40 C) the floating
+mismatch the new bench took 2244 to 2532 iterations at tt, 2088 to 2144 at
+ss and 2866 to 3120 at ff over samples 1 to 5. At ff (-40 C) the floating
 nodes sit deeper in subthreshold and an operating point costs about 30
 iterations.
 
@@ -591,11 +592,13 @@ way to bring the run down further:
        it was not kept
    * - the uncalibrated currents read by moving one held voltage to the
        mean while its cell is on, in place of taking the cells off again
-     - 939 iterations for the operating points against 1209, but a current
+     - 939 iterations for the operating points against 1209 for the same
+       points read one input apart, but a current
        read across two input changes picks up the other cells' response to
        a shared VSS drop (the step's review, Z3), so it was not kept
    * - ``.option gmin=1e-10``
-     - 2289 iterations at ff against 2779, but the INL moved by 0.003 LSB,
+     - 2289 iterations at ff against 2779 on a draft of the deck, but the
+       INL moved by 0.003 LSB,
        because the larger conductance across every junction changes the
        leakage that sets the floating nodes, so it was not kept
    * - ``.option klu``
@@ -611,6 +614,80 @@ array, the old deck with the array's probe names. The largest differences
 were 3.0e-5 % of I0 in spread_pct, 5.0e-5 LSB in inl_lsb, 5.3e-5 LSB in
 dnl_lsb, 5.7e-5 LSB in inl_uncal_lsb and 0.001 mV in dv3_mv, against
 tolerances of 0.001 %, 0.005, 0.005 and 0.01 LSB and 0.05 mV.
+
+KLU on the benches
+~~~~~~~~~~~~~~~~~~
+
+Every bench was run with the default solver and with ``.option klu``, each
+pair started together on the same machine, with ``signoff sim`` and the
+CPU time of the ngspice process. The machine ran 8 to 16 jobs on its 8
+cores at the time, so only the ratio within a pair is fair. KLU is kept
+where every printed figure is unchanged and the run is faster.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - corner
+     - iterations, default / KLU
+     - CPU s, default / KLU
+     - figures
+     - KLU
+   * - cellcal, extracted with wire resistance
+     - tt, ss, ff
+     - 53057 / 53056, 52865 / 52867, 53514 / 53514
+     - 212 / 116, 216 / 100, 256 / 131
+     - unchanged
+     - kept
+   * - closedloop, extracted with wire resistance
+     - tt, ss, ff
+     - 65 / 65, 88 / 88, 82 / 82
+     - 0.8 / 0.6, 0.8 / 0.8, 1.7 / 1.0
+     - unchanged
+     - kept
+   * - handover, extracted with wire resistance
+     - tt, ss, ff
+     - 12698 / 12698, 12580 / 12580, 13109 / 13106
+     - 104 / 44, 114 / 61, 127 / 53
+     - unchanged
+     - kept
+   * - droop, block schematic with the array
+     - ff 125 C
+     - 66491 / 66695
+     - 532 / 490
+     - unchanged
+     - added
+   * - calcycle, block schematic before the array
+     - ss
+     - 8107 / 338145
+     - 58 / 1344
+     - edge_area_lsb_ns moved by 0.30 LSB ns
+     - not used
+   * - calcycle, both schematics
+     - tt, ff
+     - 9651 / none, 10347 / none
+     - 61 / none, 54 / none
+     - KLU stopped at signoff's 30 minutes, and a tt run with 120 minutes
+       was stopped after 40
+     - not used
+   * - matched, first version of the new deck
+     - tt, ss, ff, no mismatch
+     - 1941 / 2654, 1933 / 2201, 2611 / 13866
+     - 62 / 52, 62 / 43, 75 / 137
+     - spread_pct moved by 0.00011 % at ss
+     - not used
+   * - matched, first version of the new deck
+     - tt, samples 1 and 2
+     - 2031 / 11897, 2080 / 11451
+     - 63 / 127, 51 / 114
+     - unchanged within 0.00001 %
+     - not used
+
+KLU costs less per iteration everywhere, but on the block's operating points
+it falls back to gmin or source stepping where the default solver does not,
+so calcycle and the matched bench keep the default solver. ngspice resets
+its iteration count at every ``reset``, so the benches that reset print the
+count before each one, and a run's iterations are the sum of what it prints.
 
 The calibration round
 ---------------------

@@ -1,12 +1,13 @@
 Design notes
 ============
 
-These notes cover the first four steps of dac8: the calibrated MSB unit
+These notes cover steps 1 to 4 and 6 of dac8: the calibrated MSB unit
 cell, its hold capacitor, the hand analysis that sizes them and the
 cell-level benches, then the block schematic with its bias, LSB split and
 loads and the matched bench that judges it, the calibration round at
-transistor level with the calcycle and droop benches, and last the MSB
-array. Every figure names the
+transistor level with the calcycle and droop benches, the MSB array, and
+last the repair of the matched bench's cost. Step 5, the guard rings, is
+not built yet. Every figure names the
 run that made it. The hand analysis figures
 come from ``tclsh hand/hand.tcl`` and stand in ``hand/report.txt``. The
 bench figures come from ``make test`` (its ``signoff run

@@ -832,7 +832,8 @@ These rows say what the matched-bench repair of step 6 shows for N3 to N5.
        points, which brings a run with no mismatch from 3141, 3081 and
        3972 iterations at tt, ss and ff to the counts in the design notes.
        The closed loops and the slot edges alone still take about 1000, and
-       five recorded attempts found no way below that, so
+       the eight attempts recorded in the design notes found no way below
+       that, so
        ``miss:budget:matched_iterations`` stays listed with the worst run
        of CI.
      - ``make iterations`` on every matched run of the sign-off; the
@@ -875,8 +876,10 @@ corner, no whole sign-off and no extracted block.
        gmin stepping.
      - high
      - The row now gives the worst of the sign-off's own runs in CI. The
-       operating points start from all off with the outputs held, and no
-       run since fell into gmin stepping.
+       operating points start from all off with the outputs held, and the
+       full-scale level comes from its own cold operating point again, as
+       in the old bench, which falls back to dynamic gmin stepping in 20 of
+       CI's 120 runs and converges there.
      - ``make iterations`` in CI.
    * - Z2
      - The matched run costs as much CPU as before the repair: the new deck
@@ -900,7 +903,10 @@ corner, no whole sign-off and no extracted block.
      - Every current is now read between two points one input apart: the
        cells come on with every held voltage calibrated, every held voltage
        moves to the mean in one point, and the cells go off again. This
-       costs about 260 iterations more a run.
+       costs about 270 iterations more a run. The full-scale level comes
+       from its own operating point again, because OUTP let free inside the
+       transient failed the Newton iteration again and again in one ff
+       sample of CI.
      - The nominal matched run with wire resistance on the block (step 10).
    * - Z4
      - Nothing checked the dummy devices: with the dummy's schematic cut to

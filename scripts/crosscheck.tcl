@@ -3,6 +3,8 @@
 # tclsh scripts/crosscheck.tcl calcycle CALCYCLE_LOG MATCHED_LOG
 # tclsh scripts/crosscheck.tcl droop DROOP_LOG HAND_REPORT
 
+source [file join [file dirname [file normalize [info script]]] readfile.tcl]
+
 namespace eval ::crosscheck {
     # Calcycle against matched, the spare at tt with no mismatch, % of I0.
     # The plan asks for 0.02 %; a matched bench without its slot-edge
@@ -19,21 +21,10 @@ namespace eval ::crosscheck {
     variable ratio_high 2.0
 }
 
-# read a whole file, or fail naming it
-proc ::crosscheck::slurp {path} {
-    if {![file isfile $path]} {
-        error "missing file $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # read a run's log, or fail when ngspice reported an error in it, because
 # signoff voids such a run but its log may still hold figures
 proc ::crosscheck::run_log {path} {
-    set text [slurp $path]
+    set text [read_whole $path]
     if {[regexp -line -- {^Error\M.*$} $text line]} {
         error "$path: the run reported an error: [string trim $line]"
     }
@@ -98,7 +89,7 @@ proc ::crosscheck::droop {droop_log hand_report} {
     variable ratio_low
     variable ratio_high
     set bench [run_log $droop_log]
-    set hand [slurp $hand_report]
+    set hand [read_whole $hand_report]
     set passed 1
     foreach end {top bottom} name {droop_high_pct droop_low_pct} {
         lassign [only $bench "^$name = (\\S+)\\s*$" $name $droop_log] value

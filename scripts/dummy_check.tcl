@@ -1,5 +1,7 @@
 # dummy cell device check
 
+source [file join [file dirname [file normalize [info script]]] readfile.tcl]
+
 namespace eval ::dummycheck {
     # Sizes within one step of Magic's 5 nm grid are taken as equal. The
     # small slack absorbs the rounding of decimal sizes in floating point.
@@ -11,17 +13,6 @@ namespace eval ::dummycheck {
 
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable usage "use: tclsh scripts/dummy_check.tcl ?-layout GDS? ?-schematic SPICE? ?-work DIR? ?-timeout SECONDS? CELL"
-}
-
-# read a whole file, or fail naming it
-proc ::dummycheck::slurp {path what} {
-    if {![file isfile $path]} {
-        error "missing $what $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 # split a netlist into logical lines, each {number text}, with the
@@ -110,7 +101,7 @@ proc ::dummycheck::device {line} {
 
 # read the devices of one .subckt of a schematic
 proc ::dummycheck::schematic {path cell} {
-    set text [slurp $path schematic]
+    set text [read_whole $path schematic]
     set devices {}
     set state before
     foreach entry [logical_lines $text] {
@@ -158,7 +149,7 @@ proc ::dummycheck::schematic {path cell} {
 # read the devices of Magic's flat netlist of one cell, failing on any line
 # that is neither a device, a comment nor the cell's own .subckt and .ends
 proc ::dummycheck::extracted {path cell} {
-    set text [slurp $path "extracted netlist"]
+    set text [read_whole $path "extracted netlist"]
     set devices {}
     foreach entry [logical_lines $text] {
         lassign $entry number line
@@ -334,7 +325,7 @@ proc ::dummycheck::extract {cell layout work} {
     if {$status != 0} {
         error "Magic exited with status $status, see $log"
     }
-    set text [slurp $log "Magic log"]
+    set text [read_whole $log "Magic log"]
     set lines [split $text \n]
     if {[lsearch -glob $lines "dummy_check: no cell *"] >= 0} {
         error "no cell $cell in $layout"

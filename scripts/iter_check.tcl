@@ -1,5 +1,7 @@
 # matched bench iteration check
 
+source [file join [file dirname [file normalize [info script]]] readfile.tcl]
+
 namespace eval ::itercheck {
     variable limit 1000
     variable analyses {closedloops slotedge operating}
@@ -27,17 +29,6 @@ proc ::itercheck::run_logs {folder} {
         error "no run folder under $folder"
     }
     return $logs
-}
-
-# read a whole file, or fail naming it
-proc ::itercheck::slurp {path} {
-    if {![file isfile $path]} {
-        error "missing file $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 # take the count that follows each marker, as {marker count} pairs in order
@@ -71,7 +62,7 @@ proc ::itercheck::markers {text} {
 proc ::itercheck::listed_ceiling {path} {
     variable miss
     set rows {}
-    foreach line [split [slurp $path] \n] {
+    foreach line [split [read_whole $path] \n] {
         if {[regexp {^(\S+)} $line -> key] && $key eq $miss} {
             lappend rows $line
         }
@@ -101,7 +92,7 @@ proc ::itercheck::whole {value} {
 
 # read one run's total count and its cumulative counts after each analysis
 proc ::itercheck::read_run {path} {
-    set pairs [markers [slurp $path]]
+    set pairs [markers [read_whole $path]]
     set totals {}
     set cumulative [dict create]
     foreach {marker value} $pairs {

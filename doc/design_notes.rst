@@ -428,8 +428,10 @@ feeding) with an endpoint fit. dV3 is the worst difference over every
 operating record of all 18 sources.
 
 The figures below are the worst of 40 mismatch samples at each corner on
-the schematic, from ``signoff run signoff/dac8.toml`` (the same as
-``signoff sim signoff/dac8.toml matched --schematic --corner C``).
+the block schematic with the array and its dummy tiles, from ``signoff run
+signoff/dac8.toml`` in the clean-clone ``.ci/run`` of commit 93fedc6. The
+dummies' devices change every sample's mismatch draw, so these samples are
+not those of step 4.
 
 .. list-table::
    :header-rows: 1
@@ -442,33 +444,33 @@ the schematic, from ``signoff run signoff/dac8.toml`` (the same as
      - smallest margin
    * - cal_spread
      - 0.25 %
-     - 0.0124 %
-     - 0.0338 %
-     - 0.0120 %
-     - 0.216 % at ss
+     - 0.0147 %
+     - 0.0385 %
+     - 0.0130 %
+     - 0.212 % at ss
    * - inl
      - 0.5 LSB
-     - 0.160 LSB
-     - 0.137 LSB
-     - 0.187 LSB
-     - 0.313 LSB at ff
+     - 0.165 LSB
+     - 0.141 LSB
+     - 0.194 LSB
+     - 0.306 LSB at ff
    * - dnl
      - 0.5 LSB
      - 0.173 LSB
-     - 0.154 LSB
-     - 0.201 LSB
-     - 0.299 LSB at ff
+     - 0.152 LSB
+     - 0.202 LSB
+     - 0.298 LSB at ff
    * - node_voltage
      - 10 mV
-     - 7.19 mV
-     - 7.49 mV
-     - 7.70 mV
-     - 2.30 mV at ff
+     - 6.35 mV
+     - 8.42 mV
+     - 7.03 mV
+     - 1.58 mV at ss
    * - inl_uncal, range
      - none
-     - 0.29 to 0.67 LSB
-     - 0.23 to 0.52 LSB
-     - 0.34 to 0.81 LSB
+     - 0.28 to 0.72 LSB
+     - 0.22 to 0.58 LSB
+     - 0.34 to 0.87 LSB
      -
 
 Calibration brings the MSB cells, whose M0 alone spreads by 0.60 % of I0
@@ -480,9 +482,10 @@ and before the diode legs lost their cascodes node_voltage reached 9.69 mV
 at ss, where the M6 leg's cascode sat in triode. The worst node_voltage
 records now fall on cells steered either way, at VDD and at the full-scale
 level alike, so mismatch sets the figure more than the output level does.
-The plan adds each source's wire-resistance shift to these figures, 1.8 to
-1.95 mV on the unit cell as first drawn (later review G1), which leaves
-about 0.4 mV at ff.
+The plan adds each source's wire-resistance shift to these figures, 0.64
+to 0.71 mV on the reworked unit cell against a testbench bias (closedloop
+bench), which leaves about 0.9 mV at ss before the bias layout and the
+array's VSS straps add theirs.
 
 Newton iterations of the matched bench
 --------------------------------------
@@ -1145,3 +1148,80 @@ back to back. A later run of the step 4 commit took 101.7 CPU minutes, so
 the machine's speed varied by a third within the day. At 101.7 to 134.8 CPU
 minutes a 2-core machine would need 51 to 67 minutes, which
 ``signoff/pending`` lists.
+
+CI budget after step 6
+----------------------
+
+The plan's budget table, measured on this step's final deck. The runs and
+iterations are those of the clean-clone ``.ci/run`` of commit 93fedc6 on 8
+cores (its ngspice logs, summed over every ``Total iterations`` line). The
+CPU seconds of each part were measured on the same machine the same hour,
+each part pinned to one core with ``taskset`` and ``/usr/bin/time``, while
+the 2-core run below used two other cores; the matched figure is 120 runs
+at the mean of one pinned run at each corner with no mismatch (17.9, 26.9
+and 18.7 ms an iteration at tt, ss and ff, model loading included). Parts
+the plan lists that are not built yet have no row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - runs
+     - Newton iterations
+     - CPU minutes
+   * - build with Magic, own tests, hand analysis
+     - 1
+     - 
+     - 2.8
+   * - DRC, LVS and extraction of the seven cells
+     - 
+     - 
+     - 0.7
+   * - cellcal, closedloop and handover, extracted with wire resistance, 3 corners
+     - 9
+     - 197,056
+     - 7.1
+   * - matched, 3 corners x 40 samples
+     - 120
+     - 296,240 (2,058 to 3,160 a run)
+     - 99 by the pinned runs
+   * - droop at ff 125 C
+     - 1
+     - 66,695
+     - 6.3
+   * - calcycle at 3 corners
+     - 3
+     - 28,105
+     - 3.9
+   * - holdcap_tenth and linear_order: rebuild, droop and order check
+     - 1
+     - 67,026
+     - about 6.5, the droop run at its pinned cost (the check took 299 s of
+       wall time)
+   * - cross-checks (matched at tt with no mismatch)
+     - 1
+     - 2,294
+     - 0.7
+   * - whole ``.ci/run``, 8 cores, commit 93fedc6
+     - 
+     - 
+     - 144.1 (28.5 min of wall time)
+   * - whole ``.ci/run``, 8 cores, commit 89e2d40 (the deck before the
+       last change of order)
+     - 
+     - 
+     - 146.5 (29.6 min of wall time)
+   * - whole ``.ci/run``, 2 cores by ``taskset -c 0,1``, commit 41efc06
+     - 
+     - 
+     - TWO_CORE
+
+The parts add up to about 127 CPU minutes, against 144.1 for the
+whole run on 8 cores, where eight ngspice runs share the machine's memory
+and each iteration costs more. The matched bench is still about two thirds
+of the budget. It takes about 2,470 iterations a run against the plan's
+1000, and an iteration of the block schematic with the array's 200 dummy
+devices costs 16 to 25 ms on one core, against the plan's 14 ms. The plan's
+115 CPU minutes for the finished block leave no room for these 99 minutes
+of matched runs, which is why ``miss:budget:matched_iterations`` and
+``miss:budget:ci_time`` stay listed.

@@ -19,9 +19,9 @@ mismatch samples at each corner. The calcycle and droop benches run the
 calibration round itself at transistor level on the same schematic. The 16
 MSB cells are tiled into a 4 x 4 common-centroid array with a ring of dummy
 tiles, which passes DRC, LVS and extraction, and a check of its own reads
-the switching order back from the GDS. The block schematic instantiates
-that array, dummy tiles included, as the block's LVS will need. The guard rings, the bias layout and
-the whole block layout follow. What is not met or not built yet is listed
+the switching order back from the GDS. The block schematic instantiates that array, dummy tiles included,
+as the block's LVS will need. The guard rings, the bias layout and the
+whole block layout follow. What is not met or not built yet is listed
 in `signoff/pending`.
 
 ## Setting up
@@ -157,9 +157,10 @@ The matched bench finds each source's held voltage from its closed loop with
 every other one held, adds the charge that one slot edge injects into each,
 then measures every source's operating current alone with the outputs held
 at VDD. The operating points are the time points of one transient with
-steps of 1 s, so that each starts from the one before. `scripts/matched_post.py` runs the behavioural loop over all 256
-codes in each of the 32 states of a round (the cell under calibration
-replaced by the spare, either LSB source feeding). Run a bench alone with
+steps of 1 s, so that each starts from the one before.
+`scripts/matched_post.py` runs the behavioural loop over all 256 codes in
+each of the 32 states of a round (the cell under calibration replaced by
+the spare, either LSB source feeding). Run a bench alone with
 
 ```
 signoff sim signoff/dac8.toml matched --schematic --corner tt
@@ -167,22 +168,30 @@ signoff sim signoff/dac8.toml cellcal --schematic
 signoff sim signoff/dac8.toml droop --schematic --corner ff --at temp=125
 ```
 
-`make crosscheck` reads the calcycle run at tt and the droop run at ff
-125 C that the last sign-off made under `spec/`, makes the one run that the
-sign-off lacks (matched at tt with no mismatch), and `scripts/crosscheck.tcl`
-holds them to each other and to the hand analysis: calcycle's settled
-current of the spare within 0.004 % of I0 of the matched bench's, the output
-level steady within 0.05 LSB across calcycle's calibrated slot edges, and
-the droop at both ends of the trim range within a factor of 2 of the hand
-figures and of the same sign. A missing run, or a log in which ngspice
-reported an error, fails it. `make test` runs it after the sign-off.
+`make crosscheck` reads the calcycle run at tt and the droop run at ff 125 C
+that the last sign-off made under `build/signoff/dac8/spec/`, makes the one
+run that the sign-off lacks (matched at tt with no mismatch), and
+`scripts/crosscheck.tcl` holds them to each other and to the hand analysis:
+calcycle's settled current of the spare within 0.004 % of I0 of the matched
+bench's, the output level steady within 0.05 LSB across calcycle's
+calibrated slot edges, and the droop at both ends of the trim range within a
+factor of 2 of the hand figures and of the same sign. A missing run, or a
+log in which ngspice reported an error, fails it. `make test` runs it after
+the sign-off.
 
 `make iterations` runs `scripts/iter_check.tcl` on every matched run under
-`spec/matched`. Each run prints its Newton iterations (ngspice's `rusage
-totiter`) after the closed loops, the slot edges and the operating points.
-The check fails a run over 1000 iterations, or one that printed no count,
-unless `signoff/pending` lists `miss:budget:matched_iterations` with a
-worst figure that no run exceeds. `make test` runs it after the sign-off.
+`build/signoff/dac8/spec/matched`. Each run prints its Newton iterations
+(ngspice's `rusage totiter`) after the closed loops, the slot edges and the
+operating points. The check fails a run over 1000 iterations, or one that
+printed no count, unless `signoff/pending` lists
+`miss:budget:matched_iterations` with a worst figure that no run exceeds.
+`make test` runs it after the sign-off.
+
+`make dummies` runs `scripts/dummy_check.tcl`, which extracts the dummy
+leaf `unitcell_msb_dummy` with Magic and counts its devices by model, W and
+L against `leaf/unitcell_msb_dummy.spice`. It stands in for signoff's LVS,
+which drops a device whose terminals are all on one net. `make test` runs it
+before the sign-off.
 
 `make order` runs `scripts/order_check.py` on `build/gds/msb.gds`. It takes
 each active tile's position and thermometer line from its D[k] label, prints

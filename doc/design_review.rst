@@ -793,8 +793,8 @@ column come from signoff's extraction of ``msb``.
 Review of the plan's change after step 4
 ----------------------------------------
 
-The plan's change after step 4 was reviewed by a fresh reviewer (rows N1 to
-N5 of the plan's own review). N1 and N2 belong to the node-voltage step.
+A fresh reviewer of the plan's change after step 4 raised the rows N1 to
+N5 of the plan's own review. N1 and N2 belong to the node-voltage step.
 These rows say what the matched-bench repair of step 6 shows for N3 to N5.
 
 .. list-table::

@@ -1122,8 +1122,8 @@ Wire resistance makes the extracted cell's transient more than ten times
 slower than the schematic's, which is the cost to watch when the matched
 bench runs on the extracted block. The matched bench is 1.4 to 1.7 times
 over the plan's 15 s a run on the schematic on a quiet machine, and 2.5 to
-3.5 times with other work beside it. A run needs about 3300 Newton
-iterations. signoff runs ngspice in its HSPICE compatibility mode, which
+3.5 times with other work beside it. Before step 6 a run needed about
+3300 Newton iterations. signoff runs ngspice in its HSPICE compatibility mode, which
 expands the netlist in 2 s instead of 11 s but takes about 12 ms a Newton
 iteration on this netlist, against 3.2 ms without it. The step 2 times were
 measured with other work on the machine, and that whole sign-off ran with

@@ -625,7 +625,8 @@ KLU on the benches
 Every bench was run with the default solver and with ``.option klu``, each
 pair started together on the same machine, with ``signoff sim`` and the
 CPU time of the ngspice process. The machine ran 8 to 16 jobs on its 8
-cores at the time, so only the ratio within a pair is fair. KLU is kept
+cores at the time, so only the ratio within a pair is fair. The CPU time
+includes the 3 to 5 s of model loading of each run. KLU is kept
 where every printed figure is unchanged and the run is faster.
 
 .. list-table::
@@ -635,42 +636,49 @@ where every printed figure is unchanged and the run is faster.
      - corner
      - iterations, default / KLU
      - CPU s, default / KLU
+     - ms an iteration, default / KLU
      - figures
      - KLU
    * - cellcal, extracted with wire resistance
      - tt, ss, ff
      - 53057 / 53056, 52865 / 52867, 53514 / 53514
      - 212 / 116, 216 / 100, 256 / 131
+     - 4.0 / 2.2, 4.1 / 1.9, 4.8 / 2.5
      - unchanged
      - kept
    * - closedloop, extracted with wire resistance
      - tt, ss, ff
      - 65 / 65, 88 / 88, 82 / 82
      - 0.8 / 0.6, 0.8 / 0.8, 1.7 / 1.0
+     - 12.7 / 9.4, 9.5 / 9.6, 21.1 / 12.2
      - unchanged
      - kept
    * - handover, extracted with wire resistance
      - tt, ss, ff
      - 12698 / 12698, 12580 / 12580, 13109 / 13106
      - 104 / 44, 114 / 61, 127 / 53
+     - 8.2 / 3.5, 9.1 / 4.8, 9.7 / 4.1
      - unchanged
      - kept
    * - droop, block schematic with the array
      - ff 125 C
      - 66491 / 66695
      - 532 / 490
+     - 8.0 / 7.4
      - unchanged
      - added
    * - calcycle, block schematic before the array
      - ss
      - 8107 / 338145
      - 58 / 1344
+     - 7.1 / 4.0
      - edge_area_lsb_ns moved by 0.30 LSB ns
      - not used
    * - calcycle, both schematics
      - tt, ff
      - 9651 / none, 10347 / none
      - 61 / none, 54 / none
+     - 6.3 / none, 5.2 / none
      - KLU stopped at signoff's 30 minutes, and a tt run with 120 minutes
        was stopped after 40
      - not used
@@ -678,12 +686,14 @@ where every printed figure is unchanged and the run is faster.
      - tt, ss, ff, no mismatch
      - 1941 / 2654, 1933 / 2201, 2611 / 13866
      - 62 / 52, 62 / 43, 75 / 137
+     - 31.9 / 19.7, 31.9 / 19.7, 28.8 / 9.9
      - spread_pct moved by 0.00011 % at ss
      - not used
    * - matched, first version of the new deck
      - tt, samples 1 and 2
      - 2031 / 11897, 2080 / 11451
      - 63 / 127, 51 / 114
+     - 31.0 / 10.7, 24.7 / 9.9
      - unchanged within 0.00001 %
      - not used
 

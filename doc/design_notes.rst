@@ -1224,11 +1224,12 @@ the plan lists that are not built yet have no row.
    * - whole ``.ci/run``, 2 cores by ``taskset -c 0,1``, commit 41efc06
      - 
      - 
-     - TWO_CORE
+     - 113.2 (61.0 min of wall time, green)
 
 The parts add up to about 127 CPU minutes, against 144.1 for the
 whole run on 8 cores, where eight ngspice runs share the machine's memory
-and each iteration costs more. The matched bench is still about two thirds
+and each iteration costs more, and 113.2 on 2 cores. On 2 cores the run
+took 61.0 minutes, past the hour that CI allows. The matched bench is still about two thirds
 of the budget. It takes about 2,470 iterations a run against the plan's
 1000, and an iteration of the block schematic with the array's 200 dummy
 devices costs 16 to 25 ms on one core, against the plan's 14 ms. The plan's

@@ -427,11 +427,16 @@ the behavioural loop over all 256 codes in each of the 32 states of a round
 feeding) with an endpoint fit. dV3 is the worst difference over every
 operating record of all 18 sources.
 
-The figures below are the worst of 40 mismatch samples at each corner on
-the block schematic with the array and its dummy tiles, from ``signoff run
-signoff/dac8.toml`` in the clean-clone ``.ci/run`` of commit 93fedc6. The
-dummies' devices change every sample's mismatch draw, so these samples are
-not those of step 4.
+The figures below are for cells calibrated with the data still and the
+outputs held at VDD. They are the worst of 40 mismatch samples at each
+corner on the block schematic with the array and its dummy tiles, from
+``signoff run signoff/dac8.toml`` in the clean-clone ``.ci/run`` of commit
+93fedc6. The dummies' devices change every sample's mismatch draw, so these
+samples are not those of step 4. With the data changing while a cell
+calibrates, the MSB array fails cal_spread, because the metal3 ICAL track of
+every tile runs beside OUTP and couples each code change into the
+calibrating cell's X and H. No bench of the project moves OUTP while a cell
+samples.
 
 .. list-table::
    :header-rows: 1

@@ -14,9 +14,9 @@ benches, E1 to E7 and B1 to B7 from the block step, and G1 to G3 from the
 review of the plan's change after the first step. The rows H1 to H4 come from
 the calibration round of step 3, the table after them from a fresh review of
 that step's changes, and the table W1 to W8 from a fresh review of the MSB
-array of step 4. The last two tables say what the matched-bench repair of
+array of step 4. The next two tables say what the matched-bench repair of
 step 6 shows for the plan's rows N3 to N5, and give a fresh review of that
-repair (Z1 to Z7).
+repair (Z1 to Z7). The last holds a row found after step 6 (Y1).
 
 The steps are those of the plan's order of work: step 1 the hand
 analysis, the MSB tile and the repository, step 2 the block schematic with
@@ -940,3 +940,23 @@ corner, no whole sign-off and no extracted block.
      - low
      - Rewritten.
      - Reading.
+
+Found after step 6
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - row
+     - failing case
+     - severity
+     - fix, or why none
+     - test or run
+   * - Y1
+     - A code change while a cell calibrates couples through the tile's
+       ICAL track, beside OUTP, into X and H, so cal_spread is missed with
+       the data running.
+     - high
+     - Not fixed yet, listed in ``signoff/pending``.
+     - No bench yet.

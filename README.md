@@ -11,18 +11,21 @@ reference through a hold capacitor, so that the cells match to far better
 than their transistors do.
 
 The MSB unit cell `unitcell_msb` and the hold capacitor `holdcap` are drawn
-and pass DRC, LVS and extraction, and the hand analysis sizes the calibrated
-cell. The whole block has a hand-written schematic, `leaf/dac8.spice`, with
-its bias, LSB split and loads, and the matched bench judges it on the
-schematic against the cal_spread, inl, dnl and node_voltage rows over 40
-mismatch samples at each corner. The calcycle and droop benches run the
+and pass DRC, LVS and extraction, and the hand analysis sizes the
+calibrated cell. The whole block has a hand-written schematic,
+`leaf/dac8.spice`, with its bias, LSB split and loads, and the matched
+bench judges it on the schematic, with the data still, against the
+cal_spread, inl, dnl and node_voltage rows over 40 mismatch samples at each
+corner. The cal_spread row is missed when the data changes while a cell
+calibrates, because each tile's ICAL track runs beside OUTP and couples
+every code change into that cell. The calcycle and droop benches run the
 calibration round itself at transistor level on the same schematic. The 16
 MSB cells are tiled into a 4 x 4 common-centroid array with a ring of dummy
 tiles, which passes DRC, LVS and extraction, and a check of its own reads
-the switching order back from the GDS. The block schematic instantiates that array, dummy tiles included,
-as the block's LVS will need. The guard rings, the bias layout and the
-whole block layout follow. What is not met or not built yet is listed
-in `signoff/pending`.
+the switching order back from the GDS. The block schematic instantiates
+that array, dummy tiles included, as the block's LVS will need. The guard
+rings, the bias layout and the whole block layout follow. What is not met
+or not built yet is listed in `signoff/pending`.
 
 ## Setting up
 

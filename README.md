@@ -17,8 +17,7 @@ calibrated cell. The whole block has a hand-written schematic,
 bench judges it on the schematic, with the data still, against the
 cal_spread, inl, dnl and node_voltage rows over 40 mismatch samples at each
 corner. The cal_spread row is missed when the data changes while a cell
-calibrates, because each tile's ICAL track runs beside OUTP and couples
-every code change into that cell. The calcycle and droop benches run the
+calibrates (see `signoff/pending`). The calcycle and droop benches run the
 calibration round itself at transistor level on the same schematic. The 16
 MSB cells are tiled into a 4 x 4 common-centroid array with a ring of dummy
 tiles, which passes DRC, LVS and extraction, and a check of its own reads
